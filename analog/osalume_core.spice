@@ -1,0 +1,35 @@
+* Osalume core
+
+.subckt osalume_core vdd vss inp fb out range nb nc pb pc vra en pdb
+
+* gain stages and feedforward stages
+x1 vdd vss inp fb v1 d nb pb pc nc pdb osalume_stage1
+x2 vdd vss v1 v2 en osalume_stage2
+x3 vdd vss v2 gp vra r_en r_enb osalume_stage3
+xf1 vdd vss d gn nb r_en osalume_ff1
+xf2 vdd vss v1 out en r_en osalume_ff2
+xo vdd vss gp gn out nb pb en pdb r_en r_enb osalume_output
+
+* Cm, 5.4 pF from out to v1; bottom plates on out, which the line holds still
+xcm1 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcm2 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcm3 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcm4 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+
+* range decode, 1 nF fingers only while active
+xnd1 r_enb range vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd2 r_enb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd3 r_enb range nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd4 nd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiv1 r_en r_enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xiv2 r_en r_enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+cw1 v1 vss 15f
+cw2 v2 vss 10f
+cw3 d vss 10f
+cw4 out vss 30f
+cw5 r_en vss 10f
+cw6 r_enb vss 10f
+
+.ends osalume_core

@@ -1,0 +1,36 @@
+* Osalume stage 3 with its RC load
+
+.subckt osalume_stage3 vdd vss v2 gp vra r_en r_enb
+
+* PMOS driver, four times stage 2's load (about 19 uA)
+xm1 gp v2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* 1 nF range finger, switched at its source
+xm2 gp v2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs2 s2 r_enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Ca, 5 pF, bottom plates on the quiet middle node
+xca1 gp m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xca2 gp m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xca3 gp m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xca4 gp m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Ra, active triode resistor near 40 kOhm; its channel rests at vdd
+xra m vra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 1 nF range RC branch, so that Ra halves and Ca doubles with the load
+xcb1 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb2 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb3 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb4 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrb m2 vrb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate switch of the second Ra; vra sits well below vdd, so a PMOS passes it
+xpass vra r_enb vrb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff vrb r_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+cw1 m vss 20f
+cw2 m2 vss 20f
+
+.ends osalume_stage3

@@ -1,0 +1,28 @@
+* Osalume input-referred noise
+
+.include $ROOT/analog/osalume_core.spice
+.include $ROOT/analog/osalume.spice
+.include $ROOT/benches/supply.inc
+
+* controls: active, 500 pF range
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+vrange rangesrc 0 0
+rrange rangesrc range 1k
+
+* input at 0.9 V; the 1 kOhm source adds 4 nV/rtHz
+vin insrc 0 dc 0.9 ac 1
+rin insrc inp 1k
+
+cline out 0 500p
+
+xdut vdd 0 inp out out ibias pd range osalume
+
+.control
+set num_threads=1
+noise v(out) vin lin 1 10e3 10e3
+setplot noise1
+let in_nv = inoise_spectrum*1e9
+print in_nv
+.endc
+.end

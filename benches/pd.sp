@@ -1,0 +1,30 @@
+* Osalume power-down currents
+
+.include $ROOT/analog/osalume_core.spice
+.include $ROOT/analog/osalume.spice
+.include $ROOT/benches/supply.inc
+
+* controls: down throughout
+vpd pdsrc 0 {vdd}
+rpd pdsrc pd 1k
+vrange rangesrc 0 {range_1n*vdd}
+rrange rangesrc range 1k
+
+* input at 0.9 V
+vin insrc 0 0.9
+rin insrc inp 1k
+
+* line held at 0 V, then at 1.3 V from 10 us
+vline out 0 pwl(0 0 10u 0 10.1u 1.3)
+
+xdut vdd 0 inp out out ibias pd range osalume
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vdd) i(vline)
+tran 10n 20u
+wrdata pd.txt i(vdd) i(vline)
+.endc
+.end

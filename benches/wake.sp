@@ -1,0 +1,31 @@
+* Osalume wake-up, 1 nF range
+
+.include $ROOT/analog/osalume_core.spice
+.include $ROOT/analog/osalume.spice
+.include $ROOT/benches/supply.inc
+
+* controls: power-down falls at 2 us, 1 nF range
+vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+rpd pdsrc pd 1k
+vrange rangesrc 0 {vdd}
+rrange rangesrc range 1k
+
+* input at 0.9 V
+vin insrc 0 0.9
+rin insrc inp 1k
+
+* line, discharged at the start
+cline out 0 1n
+.ic v(out)=0
+
+xdut vdd 0 inp out out ibias pd range osalume
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vdd)
+tran 2n 40u
+wrdata wake.txt v(out) i(vdd)
+.endc
+.end
