@@ -2,10 +2,11 @@
 
 .subckt osalume_bias vdd vss ibias pd nb nc pb pc vra en pdb
 
-* power-down buffers, lvt PMOS because pfet_01v8 barely turns on at 1.62 V
-xi1 en pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down buffers; standard-threshold PMOS, because an lvt one this short leaks
+* 0.4 uA at ff, 85 C while pd holds it off
+xi1 en pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2 en pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi3 pdb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3 pdb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4 pdb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input diode, five nb units; the 10 uA keeps flowing here in power-down

@@ -25,8 +25,9 @@ xcb3 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb4 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrb m2 vrb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate switch of the second Ra; vra sits well below vdd, so a PMOS passes it
+* gate switch of the second Ra, a transmission gate because vra spans 0.7 V to 1.5 V over corners
 xpass vra r_enb vrb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpassn vra r_en vrb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff vrb r_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads

@@ -8,12 +8,12 @@ from macromodel import loop_figures, poles
 # Typical-corner estimates for the 500 pF range, from device sweeps of the kit
 TYPICAL = dict(
     gm1=70e-6, g1=1 / 20e6, c1=0.15e-12, cm=5.4e-12,
-    gm2=55e-6, g2=22e-6, c2=0.06e-12,
-    gm3=89e-6, ggp=1 / 2e6, cgp=0.2e-12,
-    ra=40e3, ca=5e-12, cm_node=0.05e-12,
+    gm2=110e-6, g2=45e-6, c2=0.08e-12,
+    gm3=170e-6, ggp=1 / 2e6, cgp=0.2e-12,
+    ra=50e3, ca=5e-12, cm_node=0.05e-12,
     gmpf=150e-6, gmnf=150e-6, ggn=1 / 2e6, cgn=0.08e-12,
     gmp=0.6e-3, gmn=0.9e-3, gmf2=100e-6, gout=30e-6, cl=500e-12,
-    gmf1=30e-6, gmm=30e-6,
+    gmf1=60e-6, gmm=30e-6,
 )
 
 # Everything after stage 2 doubles in the 1 nF range
@@ -51,9 +51,9 @@ def main():
 
     # Sweep Ra, Ca and stage 2's gm around it
     print("sweep")
-    for ra in (25e3, 40e3, 60e3):
+    for ra in (35e3, 50e3, 70e3):
         for ca in (4e-12, 5e-12, 8e-12):
-            for gm2 in (40e-6, 55e-6, 80e-6):
+            for gm2 in (70e-6, 110e-6, 150e-6):
                 point = dict(TYPICAL, ra=ra, ca=ca, gm2=gm2)
                 label = f"Ra {ra / 1e3:.0f}k Ca {ca * 1e12:.0f}p gm2 {gm2 * 1e6:.0f}u"
                 report(point, label)
