@@ -10,11 +10,11 @@ xf1 vdd vss d gn nb r_en osalume_ff1
 xf2 vdd vss v1 out en r_en osalume_ff2
 xo vdd vss gp gn out nb pb en pdb r_en r_enb osalume_output
 
-* Cm, 5.4 pF from out to v1; bottom plates on out, which the line holds still
-xcm1 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcm2 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcm3 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xcm4 v1 out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* Cm, 5.8 pF from out to v1; bottom plates on out, which the line holds still
+xcm1 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcm2 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcm3 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcm4 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * range decode, 1 nF fingers only while active
 xnd1 r_enb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

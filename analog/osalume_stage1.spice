@@ -2,16 +2,17 @@
 
 .subckt osalume_stage1 vdd vss inp fb v1 d nb pb pc nc pdb
 
-* input pair, lvt so that inp reaches 0.8 V at ss_cold
-xm1 fold1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2 fold2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input pair, lvt so that inp reaches 0.8 V at ss_cold; 48 um2 each for offset
+xm1 fold1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm2 fold2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * tail, three nb units (6 uA), unstacked for headroom at inp 0.8 V
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* folding sources, three pb units (6 uA): pair 3 uA plus cascode branch 3 uA
-xmf1 fold1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmf2 fold2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* folding sources, the aspect of three pb units (6 uA): pair 3 uA plus cascode branch 3 uA,
+* 4 um long for matching
+xmf1 fold1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmf2 fold2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * PMOS cascodes
 xmc1 v1 pc fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -15,8 +15,12 @@ xca2 gp m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xca3 gp m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xca4 gp m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* Ra, active triode resistor near 40 kOhm; its channel rests at vdd
+* Ra, active triode resistor near 50 kOhm at tt; its channel rests at vdd
 xra m vra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clamp on the middle node; Ra saturates at a few uA once m falls more than its
+* overdrive below vdd, and a large swing on gp then leaves m low for microseconds
+xcl m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 1 nF range RC branch, so that Ra halves and Ca doubles with the load
 xcb1 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -24,6 +28,8 @@ xcb2 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb3 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb4 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrb m2 vrb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xcl2 m2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate switch of the second Ra, a transmission gate because vra spans 0.7 V to 1.5 V over corners
 xpass vra r_enb vrb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - A high-gain stage 2 and stage 3 give the loop inside Cm a right-half-plane pole pair, while the loop bench still shows one clean crossing.
      - blocker
      - Stage 2 has a diode load and runs at about 5 uA, so A2 times A3 above the RaCa frequency is set by stage 2's gm, the mirror ratio and Ra. The macromodel in model/ fails on a right-half-plane pole at the chosen point.
-     - Rows stable_500p and stable_1n at every corner (worst 1e-6 mV). ``make sizing`` prints the open-loop poles. With operating-point values entered by hand, the macromodel gives an inner-pole damping of 0.69 at tt and 0.90 at ff_hot; the cold corners have not been fitted.
+     - Rows stable_500p and stable_1n at every corner (worst 2e-5 mV). ``make sizing`` prints the open-loop poles. With operating-point values entered by hand, the macromodel gives an inner-pole damping of 0.69 at tt and 0.90 at ff_hot; the cold corners have not been fitted.
    * - R2
      - An inner-loop oscillation of about 5 mV hides inside the 5 mV band of the settling and buffer benches.
      - major
@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - R4
      - Too small a Cm puts the non-dominant poles too close to the crossover at ff_cold.
      - blocker
-     - Cm is 5.4 pF and the time constants at v2 and gp are kept short, with Ra near 50 kOhm.
-     - Rows ugb_500p and ugb_1n (worst 1.50 MHz, ss_hot) and pm_500p and pm_1n (worst 59.5 deg at ff, 1.62 V, 85 C).
+     - Cm is 5.8 pF and the time constants at v2 and gp are kept short, with Ra near 50 kOhm.
+     - Rows ugb_500p and ugb_1n (worst 1.45 MHz, ss_hot) and pm_500p and pm_1n (worst 59.0 deg at ff, 1.62 V, 85 C).
    * - R5
      - Ra's channel at gp's level needs a gate beyond a rail at one corner or another.
      - major
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - A transmission gate on a signal gate has a dead band at ss_cold, so range fingers join through megohms.
      - major
      - Range fingers are switched at their sources. The floating pair's fingers and the second Ra are gate-switched, with full lvt transmission gates, because vfp and vfn move from near a rail at ss_cold to mid-supply at ff_hot.
-     - Loop bench with range_1n = 1 at ss_cold (75.4 deg) and ff_hot (64.1 deg); buffer bench in both ranges.
+     - Loop bench with range_1n = 1 at ss_cold (76.3 deg) and ff_hot (63.9 deg); buffer bench in both ranges.
    * - R7
      - In power-down the floating pair has the whole supply across it and conducts.
      - major
@@ -56,17 +56,22 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - The buffer bench judged the first level too soon after wake-up, against a stricter limit than the wake row.
      - major
      - The line starts at 0 V, the first level lasts 30 us, and the error is taken over the last 1 us of each level.
-     - Rows function_tt and function (worst 0.05 mV).
+     - Rows function_tt and function (worst 0.03 mV).
    * - R10
      - Gain read against the AC source through the 1 GH and 1 F break reads falsely high near its resonance.
      - minor
      - gain_db is v(out)/v(fb). The reading against the source is compared at 0.1 Hz, where the break is transparent. At 1 mHz, with over 100 dB of gain, the two differ by tens of dB, so a comparison there cannot agree.
-     - Row loop_break at tt (0.03 dB).
+     - Row loop_break at tt (0.05 dB).
    * - R11
      - The models configuration runs no DRC or LVS, so a drawn core would never be checked.
      - minor
      - The core gets signoff/osalume_core.toml of kind analog. Not built yet.
      - Pending rows core_configuration and core_layout.
+   * - R12
+     - A large swing of gp pulls Ra's middle node far below vdd, where Ra saturates. The inner loop then oscillates, and the oscillation holds m low (found in simulation at ff_cold after wake-up, 198 mV of error).
+     - major
+     - A diode-connected lvt PMOS clamps each middle node to a threshold below vdd.
+     - Rows function and wake_1n, which start from 0 V in both ranges at every corner (worst 0.03 mV and 0.98 us).
    * - S1
      - The core's own configuration would hold only ugb_500p, so extracted wiring could lower the phase margin or destabilise the inner loop unseen.
      - major
@@ -76,4 +81,4 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - Slow transistors with low MIM capacitance in the cold raise gm1/Cm without moving the slow poles, which could cut the phase margin below 55 deg.
      - major
      - The configuration adds the corner ss_cold_lowrc (ss, 1.62 V, -20 C, low passives), and two further crossings, so every row runs there. The case did not hold for this circuit.
-     - Loop at ss_cold_lowrc gives 67.3 deg (500 pF) and 67.0 deg (1 nF), at 2.33 MHz and 2.26 MHz.
+     - Loop at ss_cold_lowrc gives 68.3 deg (500 pF) and 68.0 deg (1 nF), at 2.24 MHz and 2.17 MHz.

@@ -7,7 +7,7 @@ from macromodel import loop_figures, poles
 
 # Typical-corner estimates for the 500 pF range, from device sweeps of the kit
 TYPICAL = dict(
-    gm1=70e-6, g1=1 / 20e6, c1=0.15e-12, cm=5.4e-12,
+    gm1=70e-6, g1=1 / 20e6, c1=0.15e-12, cm=5.8e-12,
     gm2=110e-6, g2=45e-6, c2=0.08e-12,
     gm3=170e-6, ggp=1 / 2e6, cgp=0.2e-12,
     ra=50e3, ca=5e-12, cm_node=0.05e-12,

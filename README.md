@@ -38,22 +38,22 @@ Every figure below comes from the schematic, simulated by `signoff run signoff/o
 
 | Figure | Limit | Worst (schematic) | Where |
 |---|---|---|---|
-| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.52 MHz | ss_hot |
-| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.50 MHz | ss_hot |
-| Phase margin, 500 pF | at least 55 deg | 59.5 deg | ff, 1.62 V, 85 C |
-| Phase margin, 1 nF | at least 55 deg | 59.9 deg | ff, 1.62 V, 85 C |
-| Open-loop DC gain at 0.9 V | at least 85 dB | 115.3 dB | ff, 1.62 V, 85 C |
+| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.47 MHz | ss_hot |
+| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.45 MHz | ss_hot |
+| Phase margin, 500 pF | at least 55 deg | 59.0 deg | ff, 1.62 V, 85 C |
+| Phase margin, 1 nF | at least 55 deg | 59.6 deg | ff, 1.62 V, 85 C |
+| Open-loop DC gain at 0.9 V | at least 85 dB | 120.8 dB | ff, 1.62 V, 85 C |
 | Output ripple after settling | at most 0.5 mV | below 0.001 mV | every corner |
-| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 0.84 us | ss_hot |
-| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.23 us | ss_cold |
-| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.19 us | ss_cold |
+| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 0.98 us | ss_hot |
+| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.38 us | ss_cold |
+| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.34 us | ss_cold |
 | Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | every corner |
 | Power-down supply current, 85 C | at most 1 uA | 0.19 uA | ff |
 | Power-down output current, 85 C | at most 1 uA | 0.06 uA | ff |
-| Active supply current, 1 nF range | at most 1 mA | 213 uA | tt |
-| Settled error, whole buffer from power-down | at most 5 mV | 0.05 mV | ss_hot |
-| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 89.8 nV/rtHz, missed | ss_hot |
-| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 3.1 mV, missed | tt |
+| Active supply current, 1 nF range | at most 1 mA | 215 uA | tt |
+| Settled error, whole buffer from power-down | at most 5 mV | 0.03 mV | ss_hot |
+| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 80.7 nV/rtHz, missed | ss_hot |
+| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.57 mV | tt |
 | Model against transistors, 1% settling | within 15% | not built | |
 
 The model row is on signoff/pending, with the drawn core, its own configuration, the planted faults and the datasheet.
