@@ -5,3 +5,5 @@ A trial that only enlarged stage 1's folding sources made the whole-buffer bench
 Waveforms of the inner nodes gave the cause. During wake-up gp falls to about 0.13 V, and Ca pulls Ra's middle node m down with it to near 0.5 V. Ra is a PMOS in triode only while m stays within its overdrive (about 0.4 V) of vdd. Beyond that it saturates at a few microamps, so m recovers at well under 1 V/us and gp's load is no longer Ra. The inner loop then has far more gain above the RaCa frequency than it was sized for, and its oscillation keeps m low.
 
 A diode-connected lvt PMOS from vdd to m, and one to m2, now clamps the middle nodes to a threshold below vdd. At the quiescent point m rests at vdd and the clamps are off, so the small-signal loop is unchanged (phase margin within 0.7 deg). With the clamps, the whole-buffer error is below 0.04 mV at every corner, with the folding sources enlarged as well.
+
+The whole-buffer bench was also run once outside CI with the first level at 1.3 V instead of 0.9 V, so that the wake-up swing is the largest the input range allows, and then 0.8 V and 1.3 V and 0.8 V. Its error stayed below 0.04 mV at all eight corners in both ranges (`signoff sim` on a copy of the buffer deck, schematic).
