@@ -9,8 +9,8 @@ xm2 fold2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48
 * tail, three nb units (6 uA), unstacked for headroom at inp 0.8 V
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* folding sources, the aspect of three pb units (6 uA): pair 3 uA plus cascode branch 3 uA,
-* 4 um long for matching
+* folding sources, the aspect of three pb units, 4 um long for matching; at their low
+* drain voltage they carry 4.4 uA at tt, 2.9 uA for the pair and 1.5 uA for the cascode branch
 xmf1 fold1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmf2 fold2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

@@ -2,7 +2,7 @@
 
 .subckt osalume_stage3 vdd vss v2 gp vra r_en r_enb
 
-* PMOS driver, four times stage 2's load (about 19 uA)
+* PMOS driver, four times stage 2's load (about 17 uA)
 xm1 gp v2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * 1 nF range finger, switched at its source
