@@ -28,7 +28,6 @@ xcb2 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb3 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcb4 gp m2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xrb m2 vrb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 xcl2 m2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate switch of the second Ra, a transmission gate because vra spans 0.7 V to 1.5 V over corners

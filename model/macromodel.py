@@ -2,23 +2,22 @@
 import numpy as np
 
 NODES = ("v1", "v2", "gp", "gn", "m", "out")
+INDEX = {name: k for k, name in enumerate(NODES)}
 
 
 def stamp_admittance(matrix, a, b, value):
-    index = {name: k for k, name in enumerate(NODES)}
     if a is not None:
-        matrix[index[a], index[a]] += value
+        matrix[INDEX[a], INDEX[a]] += value
     if b is not None:
-        matrix[index[b], index[b]] += value
+        matrix[INDEX[b], INDEX[b]] += value
     if a is not None and b is not None:
-        matrix[index[a], index[b]] -= value
-        matrix[index[b], index[a]] -= value
+        matrix[INDEX[a], INDEX[b]] -= value
+        matrix[INDEX[b], INDEX[a]] -= value
 
 
 def stamp_gm(matrix, out, control, gm):
     """Current gm*v(control) drawn out of node out."""
-    index = {name: k for k, name in enumerate(NODES)}
-    matrix[index[out], index[control]] += gm
+    matrix[INDEX[out], INDEX[control]] += gm
 
 
 def matrices(p):
@@ -63,18 +62,17 @@ def matrices(p):
 
 def input_vector(p):
     """Currents into each node per volt of v(inp) - v(fb)."""
-    index = {name: k for k, name in enumerate(NODES)}
     drive = np.zeros(len(NODES))
-    drive[index["v1"]] = -p["gm1"]
+    drive[INDEX["v1"]] = -p["gm1"]
     d = p["gm1"] / 2.0 / p["gmm"]
-    drive[index["gn"]] = -p["gmf1"] * d
+    drive[INDEX["gn"]] = -p["gmf1"] * d
     return drive
 
 
 def open_loop(p, freq):
     g, c = matrices(p)
     drive = input_vector(p)
-    out = NODES.index("out")
+    out = INDEX["out"]
     gain = []
     for f in freq:
         y = g + 2j * np.pi * f * c
@@ -86,7 +84,7 @@ def poles(p, closed=False):
     g, c = matrices(p)
     if closed:
         g = g.copy()
-        g[:, NODES.index("out")] += input_vector(p)
+        g[:, INDEX["out"]] += input_vector(p)
     values = np.linalg.eigvals(np.linalg.solve(c, -g))
     return np.sort_complex(values)
 
