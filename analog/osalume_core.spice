@@ -1,14 +1,14 @@
 * Osalume core
 
-.subckt osalume_core vdd vss inp fb out range nb nc pb pc vra en pdb
+.subckt osalume_core vdd vss inp fb out range nb nc pb pc vra en pdbuf
 
 * gain stages and feedforward stages
-x1 vdd vss inp fb v1 d nb pb pc nc pdb osalume_stage1
+x1 vdd vss inp fb v1 d nb pb pc nc pdbuf osalume_stage1
 x2 vdd vss v1 v2 en osalume_stage2
 x3 vdd vss v2 gp vra r_en r_enb osalume_stage3
 xf1 vdd vss d gn nb r_en osalume_ff1
 xf2 vdd vss v1 out en r_en osalume_ff2
-xo vdd vss gp gn out nb pb en pdb r_en r_enb osalume_output
+xo vdd vss gp gn out nb pb en pdbuf r_en r_enb osalume_output
 
 * Cm, 5.8 pF from out to v1; bottom plates on out, which the line holds still
 xcm1 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -1,6 +1,6 @@
 * Osalume stage 1 folded cascode
 
-.subckt osalume_stage1 vdd vss inp fb v1 d nb pb pc nc pdb
+.subckt osalume_stage1 vdd vss inp fb v1 d nb pb pc nc pdbuf
 
 * input pair, lvt so that inp reaches 0.8 V at ss_cold; 48 um2 each for offset
 xm1 fold1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -25,7 +25,7 @@ xm3 x1 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 x2 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamps
-xcv1 v1 pdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcd d pdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcv1 v1 pdbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcd d pdbuf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends osalume_stage1
