@@ -25,9 +25,9 @@ xiv1 r_en r_enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xiv2 r_en r_enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads
-cw1 v1 vss 15f
-cw2 v2 vss 10f
-cw3 d vss 10f
+cw1 v1 vss 25f
+cw2 v2 vss 15f
+cw3 d vss 25f
 cw4 out vss 30f
 cw5 r_en vss 10f
 cw6 r_enb vss 10f

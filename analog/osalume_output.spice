@@ -2,7 +2,7 @@
 
 .subckt osalume_output vdd vss gp gn out nb pb en pdbuf r_en r_enb
 
-* MP and MN, thirty times their stack devices (about 60 uA quiescent)
+* MP six times its upper stack device and MN 7.5 times its own (about 60 uA quiescent)
 xmp out gp sp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmn out gn sn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
@@ -12,18 +12,19 @@ xsn sn en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 p
 
 * floating class-AB pair; the PMOS sits in its own n-well tied to gp and is
 * 1 um long, because at 0.5 um it leaks 0.15 uA with the whole supply across it in power-down
-xmpf gn vfp gp gp sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpf gn vfp gp gp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnf gp vfn gn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* PMOS stack, 2 uA in weak inversion; the upper device twins MP, the lower twins the floating PMOS
-xp1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 vfp vfp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpi vfp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS stack, 8 uA in weak inversion; the upper device twins MP, the lower twins the
+* floating PMOS. 10 um wide so that their mismatch moves MP's current by less than 10%
+xp1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2 vfp vfp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpi vfp nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* NMOS stack, 2 uA in weak inversion
-xn1 t1 t1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 vfn vfn t1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xni vfn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS stack, 8 uA in weak inversion, widened with the PMOS stack
+xn1 t1 t1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 vfn vfn t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xni vfn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 1 nF range fingers of MP and MN
 xmp2 out gp sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -33,7 +34,7 @@ xsn2 sn2 r_en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.
 
 * 1 nF range fingers of the floating pair, switched at the gate; vfp and vfn move
 * from near a rail at ss_cold to mid-supply at ff_hot, so each gate gets a full transmission gate
-xmpf2 gn vfp2 gp gp sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpf2 gn vfp2 gp gp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnf2 gp vfn2 gn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xgp1 vfp r_en vfp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgp3 vfp r_enb vfp2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,7 +50,7 @@ xcfp vfp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 xcfn vfn pdbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
-cw1 gp vss 20f
+cw1 gp vss 30f
 cw2 gn vss 20f
 cw3 vfp vss 5f
 cw4 vfn vss 5f

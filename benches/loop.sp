@@ -17,7 +17,7 @@ vin insrc 0 0.9
 rin insrc inp 1k
 
 * loop broken at fb: closed at DC, driven in AC
-lbreak out fb 1g
+lbreak out fb 1t
 cbreak fb drive 1
 vdrive drive 0 dc 0 ac 1
 

@@ -58,7 +58,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - The line starts at 0 V, the first level lasts 30 us, and the error is taken over the last 1 us of each level.
      - Rows function_tt and function (worst 0.03 mV).
    * - R10
-     - Gain read against the AC source through the 1 GH and 1 F break reads falsely high near its resonance.
+     - Gain read against the AC source through the inductor and 1 F break reads falsely high near its resonance.
      - minor
      - gain_db is v(out)/v(fb). The reading against the source is compared at 0.1 Hz, where the break is transparent. At 1 mHz, with over 100 dB of gain, the two differ by tens of dB, so a comparison there cannot agree.
      - Row loop_break at tt (0.05 dB).
@@ -73,10 +73,10 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - A diode-connected lvt PMOS clamps each middle node to a threshold below vdd.
      - Rows function and wake_1n, which start from 0 V in both ranges at every corner (worst 0.03 mV and 0.98 us).
    * - S1
-     - The core's own configuration would hold only ugb_500p, so extracted wiring could lower the phase margin or destabilise the inner loop unseen.
+     - The core's own configuration holds only ugb_500p, so extracted wiring could lower the phase margin or destabilise the inner loop unseen.
      - major
-     - The core's configuration must carry ugb_1n, pm_500p, pm_1n, stable_500p and stable_1n with the buffer's limits. Not built yet.
-     - Pending row core_configuration, which names these rows.
+     - None needed in the core's configuration. Once the core has its layout key in signoff/osalume.toml, every row there is simulated on the extracted core with the bias as schematic, so the core's own configuration carries its one locked row.
+     - Every row of signoff/osalume.toml on the extracted core.
    * - S2
      - Slow transistors with low MIM capacitance in the cold raise gm1/Cm without moving the slow poles, which could cut the phase margin below 55 deg.
      - major
