@@ -8,13 +8,16 @@ x2 vdd vss v1 v2 en osalume_stage2
 x3 vdd vss v2 gp vra r_en r_enb osalume_stage3
 xf1 vdd vss d gn nb r_en osalume_ff1
 xf2 vdd vss v1 out en r_en osalume_ff2
-xo vdd vss gp gn out nb pb en pdbuf r_en r_enb osalume_output
+* the class-AB control and source nets are brought up to this level, where the
+* benches probe them on the extracted core too
+xo vdd vss gp gn out nb pb en pdbuf r_en r_enb vfp vfn sp sn sp2 sn2 osalume_output
 
-* Cm, 5.8 pF from out to v1; bottom plates on out, which the line holds still
-xcm1 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcm2 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcm3 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcm4 v1 out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* Cm, 7.2 pF from out to v1, sized for margin on the extracted core at ss_cold_lowrc;
+* bottom plates on out, which the line holds still
+xcm1 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm2 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm3 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm4 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * range decode, 1 nF fingers only while active
 xnd1 r_enb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,13 +26,5 @@ xnd3 r_enb range nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xnd4 nd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiv1 r_en r_enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiv2 r_en r_enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* estimated wire loads
-cw1 v1 vss 25f
-cw2 v2 vss 15f
-cw3 d vss 25f
-cw4 out vss 30f
-cw5 r_en vss 10f
-cw6 r_enb vss 10f
 
 .ends osalume_core

@@ -1,6 +1,6 @@
 * Osalume class-AB output
 
-.subckt osalume_output vdd vss gp gn out nb pb en pdbuf r_en r_enb
+.subckt osalume_output vdd vss gp gn out nb pb en pdbuf r_en r_enb vfp vfn sp sn sp2 sn2
 
 * MP six times its upper stack device and MN 7.5 times its own (about 60 uA quiescent)
 xmp out gp sp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -48,11 +48,5 @@ xcgp gp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 xcgn gn pdbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfp vfp en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcfn vfn pdbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-cw1 gp vss 30f
-cw2 gn vss 20f
-cw3 vfp vss 5f
-cw4 vfn vss 5f
 
 .ends osalume_output

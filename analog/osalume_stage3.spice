@@ -35,8 +35,4 @@ xpass vra r_enb vrb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 xpassn vra r_en vrb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff vrb r_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cw1 m vss 40f
-cw2 m2 vss 40f
-
 .ends osalume_stage3

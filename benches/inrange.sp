@@ -1,5 +1,6 @@
 * Osalume input range
 
+.include $ROOT/analog/osalume_bias.spice
 .include $ROOT/analog/osalume_core.spice
 .include $ROOT/analog/osalume.spice
 .include $ROOT/benches/supply.inc

@@ -1,5 +1,6 @@
 * Osalume loop gain
 
+.include $ROOT/analog/osalume_bias.spice
 .include $ROOT/analog/osalume_core.spice
 .include $ROOT/analog/osalume.spice
 

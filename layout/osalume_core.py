@@ -1,0 +1,565 @@
+# Osalume core layout
+
+import math
+
+import klayout.db as db
+
+GRID = 0.005
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "npc": (95, 20),
+    "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
+    "met3.label": (70, 5), "met4.label": (71, 5), "met5.label": (72, 5),
+    "li.pin": (67, 16), "met1.pin": (68, 16), "met2.pin": (69, 16),
+    "met3.pin": (70, 16), "met4.pin": (71, 16), "met5.pin": (72, 16),
+}
+
+# Metal stack: min width, min area, and the cut above (layer, size, space, enclosure)
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+MIN_AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24, "met5": 4.0}
+CUT_ABOVE = {
+    "li": ("mcon", 0.17, 0.19, 0.06),
+    "met1": ("via1", 0.15, 0.17, 0.085),
+    "met2": ("via2", 0.2, 0.2, 0.085),
+    "met3": ("via3", 0.2, 0.2, 0.09),
+    "met4": ("via4", 0.8, 0.8, 0.31),
+}
+
+# Front-end dimensions (um)
+CONT = 0.17          # licon and mcon size
+CONT_SPACE = 0.17    # licon spacing
+MCON_SPACE = 0.19
+GATE_GAP = 0.075     # diff licon to gate, rule 0.055
+DIFF_END = 0.08      # diff beyond the outer licon columns, rule 0.06
+DIFF_SIDE = 0.06     # diff beyond licon along a column, rule 0.06 one direction
+LI_END = 0.1         # li beyond licon; 0.08 would leave li at its exact min area
+M1_END = 0.06
+M1_SIDE = 0.03
+ENDCAP = 0.15        # poly past diff, rule 0.13
+IMPLANT = 0.125      # nsdm/psdm over diff or tap
+WELL = 0.2           # nwell over pdiff or ntap, rule 0.18
+WELL_MIN = 0.84
+LVTN = 0.18
+BAR = 0.4            # height of the source, drain and gate met1 pads
+BAR_MIN = 0.6        # their minimum length
+TAP_HEIGHT = 0.33
+TAP_END = 0.13       # tap beyond licon along the strip, rule 0.12
+
+# MIM unit dimensions (um)
+MIM_M3 = 0.2         # met3 over capm, rule 0.14
+MIM_VIA = 0.2        # capm over via3, rule 0.14
+MIM_M4 = 0.1         # top met4 inset from capm edge
+MIM_GAP = 0.5        # top met4 to bottom-plate met4 pad
+MIM_PAD = 0.6        # width of the bottom-plate met4 pad
+MIM_TAIL = 0.1       # met3 beyond that pad
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 3)
+
+
+def snap_box(box):
+    return db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+
+
+def rect(cell, layer, box):
+    key = LAYER[layer] if isinstance(layer, str) else layer
+    index = cell.layout().layer(*key)
+    cell.shapes(index).insert(snap_box(box))
+    return box
+
+
+def cut_array(box, size, space):
+    """Centered grid of square cuts that fits inside box."""
+    pitch = size + space
+    nx = int((box.width() + space + 1e-6) // pitch)
+    ny = int((box.height() + space + 1e-6) // pitch)
+    if nx < 1 or ny < 1:
+        raise ValueError("no room for a %.3f um cut in %s" % (size, box))
+    left = box.left + snap_down((box.width() - nx * pitch + space) / 2)
+    bottom = box.bottom + snap_down((box.height() - ny * pitch + space) / 2)
+    return [db.DBox(left + i * pitch, bottom + j * pitch,
+                    left + i * pitch + size, bottom + j * pitch + size)
+            for i in range(nx) for j in range(ny)]
+
+
+def bound(boxes):
+    total = db.DBox()
+    for box in boxes:
+        total += box
+    return total
+
+
+def widen(box, width, height):
+    """Grow box symmetrically to at least width x height, on grid."""
+    dx = max(0.0, width - box.width()) / 2
+    dy = max(0.0, height - box.height()) / 2
+    grown = box.enlarged(dx, dy)
+    return db.DBox(snap_down(grown.left), snap_down(grown.bottom),
+                   -snap_down(-grown.right), -snap_down(-grown.top))
+
+
+def place(cell, shapes, x, y):
+    """Draw (layer, box) pairs shifted so their lower-left lands on (x, y)."""
+    total = bound(box for _, box in shapes)
+    shift = db.DVector(snap(x - total.left), snap(y - total.bottom))
+    for layer, box in shapes:
+        rect(cell, layer, box.moved(shift))
+    return shift
+
+
+def mos(cell, x, y, kind, w, l, nf=1, lvt=False):
+    if kind not in ("n", "p"):
+        raise ValueError("kind must be 'n' or 'p', got %r" % kind)
+    finger = snap(w / nf)
+    if abs(finger * nf - w) > 1e-6:
+        raise ValueError("w/nf = %g is off the 0.005 um grid" % (w / nf))
+    if finger < 0.42:
+        raise ValueError("finger width %g below 0.42 um" % finger)
+    if l < 0.15 or (lvt and kind == "p" and l < 0.35):
+        raise ValueError("gate length %g too short for this device" % l)
+    shapes = []
+
+    def put(layer, box):
+        shapes.append((layer, box))
+        return box
+
+    # Draw the diffusion strip and its implants
+    pitch = l + 2 * GATE_GAP + CONT
+    diff = put("diff", db.DBox(0, 0, 2 * DIFF_END + nf * pitch + CONT, finger))
+    put("nsdm" if kind == "n" else "psdm", diff.enlarged(IMPLANT, IMPLANT))
+    if lvt:
+        put("lvtn", diff.enlarged(LVTN, LVTN))
+
+    # Join the poly fingers with a bar above the strip
+    bar_bottom = finger + 0.2
+    bar_top = bar_bottom + 0.35
+    gate_y = (bar_bottom + bar_top) / 2
+    for k in range(nf):
+        left = DIFF_END + CONT + GATE_GAP + k * pitch
+        put("poly", db.DBox(left, -ENDCAP, left + l, bar_top))
+
+    # Contact the gate left of the strip, clear of column 0
+    pad_right = DIFF_END - M1_SIDE - 0.2
+    gate_x = pad_right - BAR_MIN / 2
+    gate_cut = db.DBox(gate_x - CONT / 2, gate_y - CONT / 2, gate_x + CONT / 2, gate_y + CONT / 2)
+    put("poly", db.DBox(gate_cut.left - 0.08, bar_bottom,
+                        DIFF_END + CONT + GATE_GAP + (nf - 1) * pitch + l, bar_top))
+    put("licon", gate_cut)
+    put("npc", gate_cut.enlarged(0.1, 0.1))
+    put("li", gate_cut.enlarged(0.08, 0.04))
+    put("mcon", gate_cut)
+    gate = put("met1", db.DBox(pad_right - BAR_MIN, gate_y - BAR / 2, pad_right, gate_y + BAR / 2))
+
+    # Fill the columns, strapping sources down and drains up
+    source_top = -0.35
+    drain_bottom = bar_top + 0.1
+    columns = []
+    for k in range(nf + 1):
+        left = DIFF_END + k * pitch
+        licons = cut_array(db.DBox(left, DIFF_SIDE, left + CONT, finger - DIFF_SIDE), CONT, CONT_SPACE)
+        for cut in licons:
+            put("licon", cut)
+        li = put("li", bound(licons).enlarged(0, LI_END))
+        mcons = cut_array(li, CONT, MCON_SPACE)
+        for cut in mcons:
+            put("mcon", cut)
+        strap = bound(mcons).enlarged(M1_SIDE, M1_END)
+        if k % 2 == 0:
+            strap.bottom = source_top
+        else:
+            strap.top = drain_bottom
+        columns.append(put("met1", strap))
+
+    # Add the source and drain bars
+    span_left = columns[0].left
+    span_right = max(columns[-1].right, span_left + BAR_MIN)
+    source = put("met1", db.DBox(span_left, source_top - BAR, span_right, source_top))
+    drain = put("met1", db.DBox(span_left, drain_bottom, span_right, drain_bottom + BAR))
+
+    shift = place(cell, shapes, x, y)
+    well = None
+    if kind == "p":
+        well = widen(diff.enlarged(WELL, WELL), WELL_MIN, WELL_MIN).moved(shift)
+    return {"s": source.moved(shift), "d": drain.moved(shift), "g": gate.moved(shift),
+            "box": bound(box for _, box in shapes).moved(shift), "well": well}
+
+
+def tap(cell, x, y, kind, length):
+    if kind not in ("n", "p"):
+        raise ValueError("kind must be 'n' or 'p', got %r" % kind)
+    shapes = []
+
+    def put(layer, box):
+        shapes.append((layer, box))
+        return box
+
+    strip = put("tap", db.DBox(0, 0, length, TAP_HEIGHT))
+    put("psdm" if kind == "p" else "nsdm", strip.enlarged(IMPLANT, IMPLANT))
+    row = db.DBox(TAP_END, (TAP_HEIGHT - CONT) / 2, length - TAP_END, (TAP_HEIGHT + CONT) / 2)
+    licons = cut_array(row, CONT, CONT_SPACE)
+    for cut in licons:
+        put("licon", cut)
+    li = put("li", bound(licons).enlarged(LI_END, 0))
+    mcons = cut_array(li, CONT, MCON_SPACE)
+    for cut in mcons:
+        put("mcon", cut)
+    metal = put("met1", widen(bound(mcons).enlarged(M1_END, M1_END), 0, BAR))
+
+    shift = place(cell, shapes, x, y)
+    well = None
+    if kind == "n":
+        well = widen(strip.enlarged(WELL, WELL), WELL_MIN, WELL_MIN).moved(shift)
+    return {"m1": metal.moved(shift), "box": bound(box for _, box in shapes).moved(shift),
+            "well": well}
+
+
+def mim_pitch(w, l):
+    """Unit pitch (x, y) that keeps neighbouring MIM units DRC-clean."""
+    # Magic wants 1.34 um from a capm to any met3 that does not enclose it, and the
+    # bottom-plate pad puts 1.1 um of met3 to the right of capm.
+    return (snap(w + 2.6), snap(l + 1.8))
+
+
+def mim(cell, x, y, w, l):
+    shapes = []
+
+    def put(layer, box):
+        shapes.append((layer, box))
+        return box
+
+    cap = put("capm", db.DBox(0, 0, w, l))
+    pad = db.DBox(w - MIM_M4 + MIM_GAP, MIM_M4, w - MIM_M4 + MIM_GAP + MIM_PAD, l - MIM_M4)
+    put("met3", db.DBox(-MIM_M3, -MIM_M3, pad.right + MIM_TAIL, l + MIM_M3))
+
+    # Tie the top plate to met4
+    for cut in cut_array(cap.enlarged(-MIM_VIA, -MIM_VIA), 0.2, 0.2):
+        put("via3", cut)
+    top = put("met4", cap.enlarged(-MIM_M4, -MIM_M4))
+
+    # Bring the bottom plate up to its own met4 pad
+    for cut in cut_array(pad.enlarged(-0.09, -0.09), 0.2, 0.2):
+        put("via3", cut)
+    bottom = put("met4", pad)
+
+    shift = place(cell, shapes, x, y)
+    return {"top": top.moved(shift), "bot": bottom.moved(shift),
+            "box": bound(box for _, box in shapes).moved(shift), "pitch": mim_pitch(w, l)}
+
+
+def via(cell, box, lower, upper):
+    """Cut stack from metal lower up to metal upper; every metal in between gets a pad."""
+    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+    if len(levels) < 2:
+        raise ValueError("need two different metals, got %s and %s" % (lower, upper))
+
+    # Size each pad for its own rules and for the cuts touching it
+    pads = []
+    for i, metal in enumerate(levels):
+        pad = widen(box, MIN_WIDTH[metal], MIN_WIDTH[metal])
+        touching = levels[max(i - 1, 0):min(i + 1, len(levels) - 1)]
+        for below in touching:
+            _, size, _, enclosure = CUT_ABOVE[below]
+            pad = widen(pad, size + 2 * enclosure, size + 2 * enclosure)
+        if pad.width() * pad.height() < 1.2 * MIN_AREA[metal]:
+            pad = widen(pad, pad.width(), 1.2 * MIN_AREA[metal] / pad.width())
+        pads.append(rect(cell, metal, pad))
+
+    # Fill the overlap of neighbouring pads with cuts
+    for i, metal in enumerate(levels[:-1]):
+        layer, size, space, enclosure = CUT_ABOVE[metal]
+        room = (pads[i] & pads[i + 1]).enlarged(-enclosure, -enclosure)
+        for cut in cut_array(room, size, space):
+            rect(cell, layer, cut)
+    return pads[-1]
+
+
+def label(cell, layer, text, point):
+    """Port label at point, which must lie half a min width inside the metal.
+
+    Magic makes ports only from text on the pin purpose (16), and it reads the pin
+    square as metal, so both are drawn next to the usual label text (purpose 5).
+    """
+    half = MIN_WIDTH[layer] / 2
+    where = db.DPoint(snap(point.x), snap(point.y))
+    rect(cell, layer + ".pin", db.DBox(where.x - half, where.y - half, where.x + half, where.y + half))
+    for purpose in (".label", ".pin"):
+        index = cell.layout().layer(*LAYER[layer + purpose])
+        cell.shapes(index).insert(db.DText(text, where.x, where.y))
+
+
+# ---------------------------------------------------------------------------
+# The core
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELL = "osalume_core"
+MAX_FINGER = 6.0     # tallest finger, so that every diffusion stays near its tap
+GAP = 1.2            # between neighbouring devices
+TRACK_PITCH = 1.2    # met3 channel tracks, room for facing via pads
+TRACK_WIDTH = 0.4
+DROP_PITCH = 0.8     # drops of one device
+DROP_WIDTH = {"met2": 0.3, "met4": 0.4}
+MIM_NETS = ["out", "v1", "gp", "x3.m", "x3.m2"]
+
+
+def read_netlists():
+    """Subcircuits of every file under analog/, as port lists and element lines."""
+    subckts = {}
+    for name in sorted(os.listdir(os.path.join(ROOT, "analog"))):
+        if not name.endswith(".spice"):
+            continue
+        current = None
+        for line in open(os.path.join(ROOT, "analog", name)):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                current = subckts[words[1]] = {"ports": words[2:], "lines": []}
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None:
+                current["lines"].append(words)
+    return subckts
+
+
+def flatten(subckts, name, nets, prefix=""):
+    """Kit devices under a subcircuit, with their nets named from the top."""
+    local = dict(zip(subckts[name]["ports"], nets))
+    devices = {}
+    for words in subckts[name]["lines"]:
+        if words[0][0] in "cC":
+            raise ValueError("a drawn cell has no ideal elements: %s%s" % (prefix, words[0]))
+        plain = [i for i, word in enumerate(words) if "=" not in word]
+        model = words[plain[-1]]
+        pins = [local.get(net, prefix + net) for net in words[1:plain[-1]]]
+        if model.startswith("sky130_fd_pr__"):
+            params = dict(word.split("=") for word in words[plain[-1] + 1:])
+            devices[prefix + words[0]] = {
+                "model": model[len("sky130_fd_pr__"):], "pins": pins,
+                "w": float(params["w"]), "l": float(params["l"])}
+        else:
+            devices.update(flatten(subckts, model, pins, prefix + words[0] + "."))
+    return devices
+
+
+# Floorplan
+# Each row entry is a device name, (name, units) for one of its units, or a dummy.
+# Stage 1 sits at the input end, the output devices at the other, stages 2 and 3
+# and FF1 between. The MIM arrays stand apart, on the right, with nothing under them.
+
+def split(name, units):
+    return (name, units)
+
+
+PAIR_A, PAIR_B = split("x1.xm1", 4), split("x1.xm2", 4)
+DUMMY_PAIR = ("dummy", "nfet_01v8_lvt", 6, 2)
+
+N_ROW = [
+    # input pair, common centroid with dummies at the ends
+    DUMMY_PAIR, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY_PAIR,
+    split("x1.xmt", 2), split("x1.xmt", 2),
+    # cascode mirror, interdigitated
+    split("x1.xm3", 2), split("x1.xm4", 2), split("x1.xm4", 2), split("x1.xm3", 2),
+    "x1.xn1", "x1.xn2", "x1.xcv1", "x1.xcd",
+    # FF1 beside the mirror whose gate it shares
+    "xf1.xm1", "xf1.xm3", "xf1.xs3", "xf1.xm2", "xf1.xm4",
+    "x2.xm1",
+    "xf2.xm1", "xf2.xs1", "xf2.xm2", "xf2.xs2",
+    "x3.xpassn", "xnd3", "xnd4", "xiv2",
+    # class-AB NMOS side, each stack device beside MN
+    "xo.xpi", "xo.xn2", "xo.xn1", "xo.xmn", "xo.xmn2", "xo.xsn", "xo.xsn2",
+    "xo.xmnf", "xo.xmnf2", "xo.xgp1", "xo.xgn3", "xo.xgn2", "xo.xcgn", "xo.xcfn",
+]
+
+# n-well islands, each with its body net
+P_ROW = [
+    ("vdd", [
+        # folding sources interdigitated, then their cascodes
+        split("x1.xmf1", 2), split("x1.xmf2", 2), split("x1.xmf2", 2), split("x1.xmf1", 2),
+        "x1.xmc1", "x1.xmc2",
+        # stage 2 load beside the stage 3 driver
+        "x2.xcv2", "x2.xm2", "x3.xm1", "x3.xm2", "x3.xs2",
+        "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2", "x3.xpass", "x3.xoff",
+        "xnd1", "xnd2", "xiv1",
+        # MP beside its stack device
+        "xo.xni", "xo.xp1", "xo.xmp", "xo.xmp2", "xo.xsp", "xo.xsp2",
+        "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xcgp", "xo.xcfp"]),
+    # floating PMOS in their own wells, with the stack device that twins them
+    ("xo.s1", ["xo.xp2"]),
+    ("gp", ["xo.xmpf"]),
+    ("gp", ["xo.xmpf2"]),
+]
+
+# MIM columns: two units each, top plate net first
+MIM_COLUMNS = [("v1", "out", 30), ("v1", "out", 30),
+               ("gp", "x3.m", 25), ("gp", "x3.m", 25),
+               ("gp", "x3.m2", 25), ("gp", "x3.m2", 25)]
+MIM_NAMES = {("v1", "out"): "xcm", ("gp", "x3.m"): "x3.xca", ("gp", "x3.m2"): "x3.xcb"}
+
+
+def fingers(width):
+    """Fewest fingers no taller than MAX_FINGER, each on the grid."""
+    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+    while abs(snap(width / count) * count - width) > 1e-6:
+        count += 1
+    return count
+
+
+def place_row(cell, entries, devices, x, y, upward, drops):
+    """Draw one row of devices from x; note each terminal's drop (net, x, pin box)."""
+    for entry in entries:
+        if isinstance(entry, tuple) and entry[0] == "dummy":
+            _, model, width, length = entry
+            pins = ["vss"] * 4 if model.startswith("n") else ["vdd"] * 4
+        else:
+            name, units = entry if isinstance(entry, tuple) else (entry, 1)
+            device = devices.pop(name) if units == 1 else devices[name]
+            if units > 1:
+                device.setdefault("left", units)
+                device["left"] -= 1
+                if device["left"] == 0:
+                    devices.pop(name)
+            model, width, length = device["model"], device["w"] / units, device["l"]
+            pins = device["pins"]
+        drain, gate, source = pins[0], pins[1], pins[2]
+        drawn = mos(cell, x + 1.0, y, model[0], width, length, fingers(width), "lvt" in model)
+
+        # one drop a terminal, spaced along the device, bars lengthened where short
+        gate_x = drawn["g"].center().x
+        drain_x = max(drawn["d"].left + 0.2, gate_x + DROP_PITCH)
+        source_x = drain_x + DROP_PITCH
+        right = drawn["box"].right
+        for bar, at in (("d", drain_x), ("s", source_x)):
+            box = drawn[bar]
+            if at + 0.25 > box.right:
+                box = rect(cell, "met1", db.DBox(box.left, box.bottom, at + 0.25, box.top))
+                drawn[bar] = box
+                right = max(right, box.right)
+        for net, at, box in ((gate, gate_x, drawn["g"]), (drain, drain_x, drawn["d"]),
+                             (source, source_x, drawn["s"])):
+            drops.append((net, at, box, upward))
+        drawn["box"] = db.DBox(drawn["box"].left, drawn["box"].bottom, right, drawn["box"].top)
+        yield drawn
+        x = right + GAP
+
+
+def draw_core(layout):
+    cell = layout.create_cell(CELL)
+    subckts = read_netlists()
+    devices = flatten(subckts, CELL, subckts[CELL]["ports"])
+    mims = {name: devices.pop(name) for name in list(devices) if devices[name]["model"].startswith("cap")}
+    drops = []
+    used = {net for device in devices.values() for net in device["pins"][:3]}
+    used |= {"vss", "vdd"} | {body for body, _ in P_ROW}
+    nets = sorted(used,
+                  key=lambda net: (net not in MIM_NETS, MIM_NETS.index(net) if net in MIM_NETS else 0, net))
+
+    # N row on a p-tap strip that only vss may use
+    n_bottom = 1.0
+    n_devices = list(place_row(cell, N_ROW, devices, 2.0, n_bottom, True, drops))
+    n_top = max(d["box"].top for d in n_devices)
+    n_right = max(d["box"].right for d in n_devices)
+    strip = tap(cell, 0.0, n_bottom - 1.2, "p", n_right)
+    drops.append(("vss", 0.6, strip["m1"], True))
+
+    # channel of met3 tracks, one a net, those of the MIM arrays lowest
+    channel = n_top + 3.0
+    track_y = {net: channel + i * TRACK_PITCH for i, net in enumerate(nets)}
+    p_bottom = channel + len(nets) * TRACK_PITCH + 3.0
+
+    # P row, one n-well island a body net, each with its own tap on top
+    x = 2.0
+    for body, entries in P_ROW:
+        first = x
+        island = list(place_row(cell, entries, devices, x + 1.2, p_bottom, False, drops))
+        top = max(d["box"].top for d in island)
+        right = max(d["box"].right for d in island)
+        strip = tap(cell, first, top + 0.6, "n", right - first)
+        drops.append((body, first + 0.6, strip["m1"], False))
+        well = strip["well"]
+        for drawn in island:
+            well += drawn["well"]
+        rect(cell, "nwell", well)
+        x = right + 4.0
+    if devices:
+        raise ValueError("devices left out of the floorplan: %s" % ", ".join(sorted(devices)))
+    rows_right = max(n_right, x)
+
+    # MIM columns to the right, above the tracks that feed them
+    mim_bottom = track_y[MIM_NETS[-1]] + 4.0
+    x = rows_right + 6.0
+    count = {}
+    for top_net, bottom_net, size in MIM_COLUMNS:
+        pitch_x, pitch_y = mim_pitch(size, size)
+        units = [mim(cell, x, mim_bottom + k * pitch_y, size, size) for k in range(2)]
+        key = MIM_NAMES[(top_net, bottom_net)]
+        count[key] = count.get(key, 0) + 2
+        for net, plate, offset in ((top_net, "top", 0.0), (bottom_net, "bot", 0.0)):
+            boxes = [u[plate] for u in units]
+            at = boxes[0].center().x if plate == "top" else boxes[0].center().x
+            strap = db.DBox(at - 0.3, track_y[net] - 0.3, at + 0.3, boxes[-1].top)
+            rect(cell, "met4", strap)
+            via(cell, db.DBox(at - 0.2, track_y[net] - 0.2, at + 0.2, track_y[net] + 0.2), "met3", "met4")
+            drops.append((net, at, None, None))
+        x += pitch_x + 2.0
+    for key, number in count.items():
+        wanted = sum(1 for name in mims if name.startswith(key))
+        if number != wanted:
+            raise ValueError("%s: %d MIM units drawn, %d in the schematic" % (key, number, wanted))
+
+    # drops from each pin to its track
+    for net, at, box, upward in drops:
+        if box is None:
+            continue
+        metal = "met2" if upward else "met4"
+        half = DROP_WIDTH[metal] / 2
+        pin = db.DBox(at - 0.1, box.center().y - 0.1, at + 0.1, box.center().y + 0.1)
+        via(cell, pin, "met1", metal)
+        y = track_y[net]
+        rect(cell, metal, db.DBox(at - half, min(pin.bottom, y - 0.2), at + half, max(pin.top, y + 0.2)))
+        via(cell, db.DBox(at - 0.1, y - 0.1, at + 0.1, y + 0.1), "met2" if upward else "met3",
+            "met3" if upward else "met4")
+
+    # tracks, each from its first drop to its last; via pads closer than a
+    # spacing are joined, so that no notch is left between them
+    for net in nets:
+        spots = sorted(at for name, at, _, _ in drops if name == net)
+        y = track_y[net]
+        rect(cell, "met3", db.DBox(spots[0] - 0.5, y - TRACK_WIDTH / 2, spots[-1] + 0.5, y + TRACK_WIDTH / 2))
+        for left, right in zip(spots, spots[1:]):
+            if right - left < 1.2:
+                rect(cell, "met3", db.DBox(left, y - 0.39, right, y + 0.39))
+
+    # port labels on their tracks
+    for port in subckts[CELL]["ports"]:
+        spots = [at for name, at, _, _ in drops if name == port]
+        label(cell, "met3", port, db.DPoint(min(spots), track_y[port]))
+    return cell
+
+
+def main():
+    target = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", CELL + ".gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_core(layout)
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    layout.write(target)
+    box = cell.dbbox()
+    print("wrote %s, %.1f um by %.1f um, %.0f um2" % (target, box.width(), box.height(), box.area()))
+
+
+if __name__ == "__main__":
+    main()
