@@ -195,7 +195,7 @@ def mos(cell, x, y, kind, w, l, nf=1, lvt=False):
             "box": bound(box for _, box in shapes).moved(shift), "well": well}
 
 
-def tap(cell, x, y, kind, length):
+def tap(cell, x, y, kind, length, vertical=False):
     if kind not in ("n", "p"):
         raise ValueError("kind must be 'n' or 'p', got %r" % kind)
     shapes = []
@@ -216,12 +216,33 @@ def tap(cell, x, y, kind, length):
         put("mcon", cut)
     metal = put("met1", widen(bound(mcons).enlarged(M1_END, M1_END), 0, BAR))
 
+    # turn a vertical strip on its side
+    if vertical:
+        swap = lambda box: db.DBox(box.bottom, box.left, box.top, box.right)
+        shapes = [(layer, swap(box)) for layer, box in shapes]
+        strip, metal = swap(strip), swap(metal)
+
     shift = place(cell, shapes, x, y)
     well = None
     if kind == "n":
         well = widen(strip.enlarged(WELL, WELL), WELL_MIN, WELL_MIN).moved(shift)
     return {"m1": metal.moved(shift), "box": bound(box for _, box in shapes).moved(shift),
             "well": well}
+
+
+def guard_ring(cell, box):
+    """p-tap ring just outside box, its corners joined in met1."""
+    bottom = tap(cell, box.left - 1.0, box.bottom - 1.0, "p", box.width() + 2.0)
+    top = tap(cell, box.left - 1.0, box.top + 1.0 - TAP_HEIGHT, "p", box.width() + 2.0)
+    height = top["box"].bottom - bottom["box"].top - 0.8
+    for x in (box.left - 1.0, box.right + 1.0 - TAP_HEIGHT):
+        side = tap(cell, x, bottom["box"].top + 0.4, "p", height, vertical=True)
+        for end in (bottom, top):
+            rect(cell, "met1", db.DBox(side["m1"].left, min(side["m1"].top, end["m1"].top),
+                                       side["m1"].right, max(side["m1"].bottom, end["m1"].bottom)))
+            rect(cell, "psdm", db.DBox(side["box"].left, min(side["box"].top, end["box"].top),
+                                       side["box"].right, max(side["box"].bottom, end["box"].bottom)))
+    return bottom
 
 
 def mim_pitch(w, l):
@@ -312,7 +333,6 @@ TRACK_PITCH = 1.2    # met3 channel tracks, room for facing via pads
 TRACK_WIDTH = 0.4
 DROP_PITCH = 0.8     # drops of one device
 DROP_WIDTH = {"met2": 0.3, "met4": 0.4}
-MIM_NETS = ["out", "v1", "gp", "x3.m", "x3.m2"]
 
 
 def read_netlists():
@@ -367,13 +387,17 @@ def split(name, units):
 PAIR_A, PAIR_B = split("x1.xm1", 4), split("x1.xm2", 4)
 DUMMY_PAIR = ("dummy", "nfet_01v8_lvt", 6, 2)
 
-N_ROW = [
+# stage 1's NMOS inside a p-tap guard ring
+N_STAGE1 = [
     # input pair, common centroid with dummies at the ends
     DUMMY_PAIR, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY_PAIR,
     split("x1.xmt", 2), split("x1.xmt", 2),
     # cascode mirror, interdigitated
     split("x1.xm3", 2), split("x1.xm4", 2), split("x1.xm4", 2), split("x1.xm3", 2),
     "x1.xn1", "x1.xn2", "x1.xcv1", "x1.xcd",
+]
+
+N_ROW = [
     # FF1 beside the mirror whose gate it shares
     "xf1.xm1", "xf1.xm3", "xf1.xs3", "xf1.xm2", "xf1.xm4",
     "x2.xm1",
@@ -403,11 +427,10 @@ P_ROW = [
     ("gp", ["xo.xmpf2"]),
 ]
 
-# MIM columns: two units each, top plate net first
-MIM_COLUMNS = [("v1", "out", 30), ("v1", "out", 30),
-               ("gp", "x3.m", 25), ("gp", "x3.m", 25),
-               ("gp", "x3.m2", 25), ("gp", "x3.m2", 25)]
-MIM_NAMES = {("v1", "out"): "xcm", ("gp", "x3.m"): "x3.xca", ("gp", "x3.m2"): "x3.xcb"}
+# MIM columns of two units each: Cm, then Ca, then the 1 nF range's Ca
+MIM_COLUMNS = [("xcm1", "xcm2"), ("xcm3", "xcm4"),
+               ("x3.xca1", "x3.xca2"), ("x3.xca3", "x3.xca4"),
+               ("x3.xcb1", "x3.xcb2"), ("x3.xcb3", "x3.xcb4")]
 
 
 def fingers(width):
@@ -461,19 +484,31 @@ def draw_core(layout):
     subckts = read_netlists()
     devices = flatten(subckts, CELL, subckts[CELL]["ports"])
     mims = {name: devices.pop(name) for name in list(devices) if devices[name]["model"].startswith("cap")}
+    if sorted(mims) != sorted(name for column in MIM_COLUMNS for name in column):
+        raise ValueError("MIM units in the schematic and in the floorplan differ")
+    mim_nets = []
+    for column in MIM_COLUMNS:
+        for net in mims[column[0]]["pins"]:
+            if net not in mim_nets:
+                mim_nets.append(net)
     drops = []
     used = {net for device in devices.values() for net in device["pins"][:3]}
-    used |= {"vss", "vdd"} | {body for body, _ in P_ROW}
-    nets = sorted(used,
-                  key=lambda net: (net not in MIM_NETS, MIM_NETS.index(net) if net in MIM_NETS else 0, net))
+    used |= {"vss", "vdd"} | {body for body, _ in P_ROW} | set(mim_nets)
+    nets = sorted(used, key=lambda net: (net not in mim_nets, mim_nets.index(net) if net in mim_nets else 0, net))
 
-    # N row on a p-tap strip that only vss may use
-    n_bottom = 1.0
-    n_devices = list(place_row(cell, N_ROW, devices, 2.0, n_bottom, True, drops))
-    n_top = max(d["box"].top for d in n_devices)
+    # N row: stage 1 in its ring, the rest on a p-tap strip; only vss taps the substrate
+    n_bottom = 1.5
+    ring_devices = list(place_row(cell, N_STAGE1, devices, 1.0, n_bottom, True, drops))
+    inside = bound(d["box"] for d in ring_devices)
+    ring = guard_ring(cell, db.DBox(inside.left - 0.5, n_bottom - 0.5, inside.right + 0.5,
+                                    inside.top + 0.5))
+    drops.append(("vss", ring["box"].left + 1.0, ring["m1"], True))
+    start = ring["box"].right + 1.5
+    n_devices = ring_devices + list(place_row(cell, N_ROW, devices, start, n_bottom, True, drops))
+    n_top = max(d["box"].top for d in n_devices) + 1.0
     n_right = max(d["box"].right for d in n_devices)
-    strip = tap(cell, 0.0, n_bottom - 1.2, "p", n_right)
-    drops.append(("vss", 0.6, strip["m1"], True))
+    strip = tap(cell, start, n_bottom - 1.2, "p", n_right - start)
+    drops.append(("vss", start + 0.6, strip["m1"], True))
 
     # channel of met3 tracks, one a net, those of the MIM arrays lowest
     channel = n_top + 3.0
@@ -499,26 +534,23 @@ def draw_core(layout):
     rows_right = max(n_right, x)
 
     # MIM columns to the right, above the tracks that feed them
-    mim_bottom = track_y[MIM_NETS[-1]] + 4.0
+    mim_bottom = track_y[mim_nets[-1]] + 4.0
     x = rows_right + 6.0
-    count = {}
-    for top_net, bottom_net, size in MIM_COLUMNS:
-        pitch_x, pitch_y = mim_pitch(size, size)
-        units = [mim(cell, x, mim_bottom + k * pitch_y, size, size) for k in range(2)]
-        key = MIM_NAMES[(top_net, bottom_net)]
-        count[key] = count.get(key, 0) + 2
-        for net, plate, offset in ((top_net, "top", 0.0), (bottom_net, "bot", 0.0)):
-            boxes = [u[plate] for u in units]
-            at = boxes[0].center().x if plate == "top" else boxes[0].center().x
-            strap = db.DBox(at - 0.3, track_y[net] - 0.3, at + 0.3, boxes[-1].top)
-            rect(cell, "met4", strap)
+    for column in MIM_COLUMNS:
+        first = mims[column[0]]
+        if any(mims[name]["pins"] != first["pins"] or mims[name]["w"] != first["w"] for name in column):
+            raise ValueError("the units of a MIM column differ: %s" % ", ".join(column))
+        width, length = first["w"], first["l"]
+        pitch_x, pitch_y = mim_pitch(width, length)
+        units = [mim(cell, x, mim_bottom + k * pitch_y, width, length) for k in range(len(column))]
+
+        # one met4 strap a plate, down to its track
+        for net, plate in zip(first["pins"], ("top", "bot")):
+            at = units[0][plate].center().x
+            rect(cell, "met4", db.DBox(at - 0.3, track_y[net] - 0.3, at + 0.3, units[-1][plate].top))
             via(cell, db.DBox(at - 0.2, track_y[net] - 0.2, at + 0.2, track_y[net] + 0.2), "met3", "met4")
             drops.append((net, at, None, None))
         x += pitch_x + 2.0
-    for key, number in count.items():
-        wanted = sum(1 for name in mims if name.startswith(key))
-        if number != wanted:
-            raise ValueError("%s: %d MIM units drawn, %d in the schematic" % (key, number, wanted))
 
     # drops from each pin to its track
     for net, at, box, upward in drops:
