@@ -1,23 +1,42 @@
 # Osalume build and checks
 
 CONFIG := signoff/osalume.toml
+CORE_CONFIG := signoff/osalume_core.toml
 MAIN_BENCHES := loop settle wake pd inrange noise oppoint buffer
 PYTHON ?= python3
+GDS := build/gds/osalume_core.gds
 
-.PHONY: main test unit signoff sizing clean
+.PHONY: main test setup gds unit signoff signoff-core offset-record sizing clean
 
-# main benches at the typical corner, one table
-main:
+# main benches at the typical corner, on the extracted core, one table
+main: setup gds
 	@$(PYTHON) scripts/main_table.py $(CONFIG) $(MAIN_BENCHES)
 
-# unit tests, then the whole sign-off
-test: unit signoff
+# unit tests, then both sign-off configurations
+test: setup gds unit signoff-core signoff
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+
+gds: $(GDS)
+
+$(GDS): layout/osalume_core.py analog/*.spice
+	$(PYTHON) layout/osalume_core.py $(GDS)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff-core: gds
+	signoff run $(CORE_CONFIG)
+
+signoff: gds
 	signoff run $(CONFIG)
+
+# offset under 100 mismatch samples at three corners, too long for CI
+offset-record: setup gds
+	for corner in tt ss_hot ff_hot_lowv; do \
+		signoff sim $(CONFIG) offset --corner $$corner --samples 100 | grep -v '^row'; \
+	done
 
 # macromodel sweep used to size stages 2 and 3
 sizing:

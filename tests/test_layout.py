@@ -1,0 +1,76 @@
+# Tests for the core layout script
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("osalume_layout", ROOT / "layout" / "osalume_core.py")
+layout_script = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout_script)
+
+
+def read(name):
+    """Subcircuits of one case file, as the script reads analog/."""
+    subckts = {}
+    current = None
+    for line in open(CASES / name):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = subckts[words[1]] = {"ports": words[2:], "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return subckts
+
+
+def test_flatten_names_nets_from_the_top():
+    print("flattening a two-level case")
+    subckts = read("two_level.spice")
+    devices = layout_script.flatten(subckts, "top", subckts["top"]["ports"])
+    assert sorted(devices) == ["x1.xm1", "x1.xm2", "x2.xm1", "x2.xm2", "xc1"]
+    assert devices["x2.xm1"]["pins"] == ["q", "p", "vss", "vss"]
+    assert devices["x1.xm2"]["pins"] == ["q", "p", "x1.inner", "vss"]
+    assert devices["x1.xm2"]["model"] == "nfet_01v8_lvt"
+    assert devices["xc1"]["w"] == 10.0
+
+
+def test_flatten_refuses_an_ideal_load():
+    print("reading a case with a wire-load capacitor")
+    subckts = read("ideal_load.spice")
+    with pytest.raises(ValueError, match="ideal"):
+        layout_script.flatten(subckts, "top", subckts["top"]["ports"])
+
+
+@pytest.mark.parametrize("width", [0.5, 4, 6, 6.5, 12, 26, 30, 40, 60, 80])
+def test_fingers_stay_short_and_on_grid(width):
+    count = layout_script.fingers(width)
+    finger = width / count
+    print(f"{width} um in {count} fingers of {finger} um")
+    assert finger <= layout_script.MAX_FINGER + 1e-9
+    assert abs(round(finger / 0.005) * 0.005 - finger) < 1e-9
+    assert count == 1 or width / (count - 1) > layout_script.MAX_FINGER or \
+        abs(round(width / (count - 1) / 0.005) * 0.005 - width / (count - 1)) > 1e-9
+
+
+def test_floorplan_holds_every_core_device(tmp_path):
+    print("drawing the core")
+    layout = layout_script.db.Layout()
+    layout.dbu = 0.001
+    cell = layout_script.draw_core(layout)
+    assert cell.name == "osalume_core"
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    subckts = layout_script.read_netlists()
+    assert set(subckts["osalume_core"]["ports"]) <= labels
+    assert not math.isclose(cell.dbbox().area(), 0.0)
