@@ -414,13 +414,13 @@ P_ROW = [
         # folding sources interdigitated, then their cascodes
         split("x1.xmf1", 2), split("x1.xmf2", 2), split("x1.xmf2", 2), split("x1.xmf1", 2),
         "x1.xmc1", "x1.xmc2",
-        # stage 2 load beside the stage 3 driver
-        "x2.xcv2", "x2.xm2", "x3.xm1", "x3.xm2", "x3.xs2",
-        "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2", "x3.xpass", "x3.xoff",
         "xnd1", "xnd2", "xiv1",
         # MP beside its stack device
         "xo.xni", "xo.xp1", "xo.xmp", "xo.xmp2", "xo.xsp", "xo.xsp2",
-        "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xcgp", "xo.xcfp"]),
+        "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xcgp", "xo.xcfp",
+        # stage 2 load beside the stage 3 driver, then Ra next to the MIM arrays
+        "x2.xcv2", "x2.xm2", "x3.xm1", "x3.xm2", "x3.xs2",
+        "x3.xpass", "x3.xoff", "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2"]),
     # floating PMOS in their own wells, with the stack device that twins them
     ("xo.s1", ["xo.xp2"]),
     ("gp", ["xo.xmpf"]),
