@@ -2,14 +2,21 @@
 
 .subckt osalume_ff1 vdd vss d gn nb r_en
 
-* feedforward device, twice stage 1's mirror device (about 3 uA)
-xm1 gn d vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* feedforward device, twice as wide as stage 1's mirror device; saturated while the
+* mirror is in triode, so it carries 3.3 to 5.5 uA over the corners
+xm1 gn d l1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Current limit under the feedforward device, six nb units (12 uA). After a large
+* falling step d swings up by 0.3 V, and FF1 unlimited then pulls both output gates
+* down until MP and MN conduct milliamps together and the loop stays stuck.
+xl1 l1 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * fixed sink, six and a half nb units (13 uA), so stage 3 runs near 17 uA
 xm2 gn nb vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * 1 nF range fingers, switched at their sources
-xm3 gn d s3 vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 gn d l3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 l3 nb s3 vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm4 gn nb s3 vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xs3 s3 r_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -392,14 +392,14 @@ N_STAGE1 = [
     # input pair, common centroid with dummies at the ends
     DUMMY_PAIR, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY_PAIR,
     split("x1.xmt", 2), split("x1.xmt", 2),
-    # cascode mirror, interdigitated
-    split("x1.xm3", 2), split("x1.xm4", 2), split("x1.xm4", 2), split("x1.xm3", 2),
-    "x1.xn1", "x1.xn2", "x1.xcv1", "x1.xcd",
+    # cascode mirror: the cascodes interdigitated, the narrow lower pair side by side
+    split("x1.xn1", 2), split("x1.xn2", 2), split("x1.xn2", 2), split("x1.xn1", 2),
+    "x1.xm3", "x1.xm4", "x1.xcv1", "x1.xcd",
 ]
 
 N_ROW = [
     # FF1 beside the mirror whose gate it shares
-    "xf1.xm1", "xf1.xm3", "xf1.xs3", "xf1.xm2", "xf1.xm4",
+    "xf1.xm1", "xf1.xl1", "xf1.xm3", "xf1.xl3", "xf1.xs3", "xf1.xm2", "xf1.xm4",
     "x2.xm1",
     "xf2.xm1", "xf2.xs1", "xf2.xm2", "xf2.xs2",
     "x3.xpassn", "xnd3", "xnd4", "xiv2",
