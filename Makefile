@@ -6,7 +6,7 @@ MAIN_BENCHES := loop settle wake pd inrange noise oppoint buffer
 PYTHON ?= python3
 GDS := build/gds/osalume_core.gds
 
-.PHONY: main test setup gds unit signoff signoff-core offset-record sizing clean
+.PHONY: main test setup gds unit signoff signoff-core offset-record noise-breakdown sizing clean
 
 # main benches at the typical corner, on the extracted core, one table
 main: setup gds
@@ -37,6 +37,11 @@ offset-record: setup gds
 	for corner in tt ss_hot ff_hot_lowv; do \
 		signoff sim $(CONFIG) offset --corner $$corner --samples 100 | grep -v '^row'; \
 	done
+
+# noise at 10 kHz device by device, on the schematic at ss_hot
+noise-breakdown: setup
+	signoff sim $(CONFIG) noise --corner ss_hot --schematic | grep -v '^row'
+	$(PYTHON) scripts/noise_breakdown.py build/signoff/osalume.sim.noise/spec/noise/ss_hot build/noise_breakdown
 
 # macromodel sweep used to size stages 2 and 3
 sizing:
