@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures are from the schematic at the eight corners of that configuration.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, and the drawing added E6. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E6 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - R4
      - Too small a Cm puts the non-dominant poles too close to the crossover at ff_cold.
      - blocker
-     - Cm is 5.8 pF and the time constants at v2 and gp are kept short, with Ra near 50 kOhm.
+     - Cm is 5.8 pF (7.2 pF since E1) and the time constants at v2 and gp are kept short, with Ra near 50 kOhm.
      - Rows ugb_500p and ugb_1n (worst 1.45 MHz, ss_hot) and pm_500p and pm_1n (worst 59.0 deg at ff, 1.62 V, 85 C).
    * - R5
      - Ra's channel at gp's level needs a gate beyond a rail at one corner or another.
@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - R11
      - The models configuration runs no DRC or LVS, so a drawn core would never be checked.
      - minor
-     - The core gets signoff/osalume_core.toml of kind analog. Not built yet.
-     - Pending rows core_configuration and core_layout.
+     - The core has signoff/osalume_core.toml of kind analog, for DRC, LVS, extraction and its locked row.
+     - ``signoff run signoff/osalume_core.toml`` and the layout fault floating_pmos_in_vdd_well, which LVS catches.
    * - R12
      - A large swing of gp pulls Ra's middle node far below vdd, where Ra saturates. The inner loop then oscillates, and the oscillation holds m low (found in simulation at ff_cold after wake-up, 198 mV of error).
      - major
@@ -80,5 +80,35 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - S2
      - Slow transistors with low MIM capacitance in the cold raise gm1/Cm without moving the slow poles, which could cut the phase margin below 55 deg.
      - major
-     - The configuration adds the corner ss_cold_lowrc (ss, 1.62 V, -20 C, low passives), and two further crossings, so every row runs there. The case did not hold for this circuit.
-     - Loop at ss_cold_lowrc gives 68.3 deg (500 pF) and 68.0 deg (1 nF), at 2.24 MHz and 2.17 MHz.
+     - The configuration adds the corner ss_cold_lowrc (ss, 1.62 V, -20 C, low passives), and two further crossings, so every row runs there. On the schematic the case did not hold, but on the first extraction this corner became the worst (see E1).
+     - Loop at ss_cold_lowrc gave 68.3 deg (500 pF) and 68.0 deg (1 nF) on the schematic, and gives 68.7 deg and 72.0 deg on the extracted core.
+   * - E1
+     - Extraction loads gp through Ca above the RaCa frequency, and the schematic kept only about 2 deg of phase margin with the estimated loads at ff, 1.62 V, 85 C.
+     - blocker
+     - The estimates went into the schematic's wire loads, and the widened class-AB stacks (E2) raised the margin there to 69.4 deg. The first extraction still cost 12 deg at ss_cold_lowrc (devices and wiring about 6 deg each), so Cm grew from 5.8 pF to 7.2 pF. Nothing is routed under the MIM arrays.
+     - pm_500p and pm_1n on the extracted core at every corner (worst 68.7 deg and 72.0 deg, ss_cold_lowrc). The per-net table of extracted capacitance against the estimates is in the core layout note.
+   * - E2
+     - The class-AB quiescent current rests on small lvt stacks, so mismatch could take MN under its 30 uA floor, and the oppoint rows read device probes that the extraction renumbers.
+     - major
+     - The stacks carry 8 uA at the same density in devices four to five times wider, and the floating PMOS grew to 12 um. The currents are read from replicas of the source switches, and Ra from a replica, given their twins' voltages from the core's nets.
+     - out_quiescent_p_mismatch and out_quiescent_n_mismatch, 30 samples at tt, ss_cold, ss_cold_lowrc and ff, 1.62 V, 85 C (least 33.7 uA in MN, ss_cold); pm_500p_mismatch and pm_1n_mismatch, 30 samples at ff, 1.62 V, 85 C and ss_cold_lowrc (least 62.4 deg and 66.9 deg).
+   * - E3
+     - The stage 2 load and stage 3 driver, lvt and small, are the worst-matched pair and move gm2 and the v2 pole under mismatch.
+     - major
+     - Standard-threshold devices were tried and rejected, because the falling settle step at ff_cold then fell into a large-signal limit cycle (note on standard-threshold stages 2 and 3). The lvt mirror stays, and its mismatch is covered by the phase-margin rows under mismatch.
+     - pm_500p_mismatch and pm_1n_mismatch, as for E2.
+   * - E4
+     - Noise work on stage 1 could load d and spend the margin that extraction leaves.
+     - major
+     - A per-device breakdown (``make noise-breakdown``) found the lower mirror pair's flicker noise at 74%. Of three recorded attempts, the second (a long, narrow mirror in triode, with FF1's signal device shrunk) lowered the noise and halved the gate area on d (note on noise).
+     - noise_10k at every corner (52.0 nV/rtHz at ss_hot, stretch row met) beside pm_500p and pm_1n.
+   * - E5
+     - Offset was run at one corner, and the weak-inversion pair reads higher hot.
+     - minor
+     - ``make offset-record`` runs 100 samples at tt, ss_hot and ff, 1.62 V, 85 C outside CI (note on offset). Standard-threshold folding sources were not adopted, because they raised the noise.
+     - offset_sigma at tt, 30 samples (locked); the 100-sample record.
+   * - E6
+     - After a falling step, d swings up and FF1 sinks several times its current, pulling both output gates down until MP and MN conduct milliamps together and the output stays latched (found on the extracted core in one of 30 samples at ff_cold).
+     - major
+     - A current limit of six nb units under FF1's signal device and its range finger (note on the FF1 current limit).
+     - stable_500p_mismatch, 30 samples at ff_cold and ff, 1.62 V, 85 C.

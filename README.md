@@ -34,48 +34,60 @@ The top cell is `.subckt osalume vdd vss inp fb out ibias pd range`.
 
 ## Results
 
-Every figure below comes from the schematic, simulated by `signoff run signoff/osalume.toml` at the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives). It is the worst over those corners unless a corner is named. Nothing has been drawn or extracted yet.
+Each figure is the worst over the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives), unless a corner is named. Both columns are for the circuit of commit c199027. The schematic column comes from `signoff sim signoff/osalume.toml BENCH --schematic` for each bench, with no wire loads. The extracted column comes from `signoff run signoff/osalume.toml`, which simulates the drawn core from its capacitance-only extraction with the bias as schematic; that is the column that is signed off.
 
-| Figure | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.47 MHz | ss_hot |
-| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.45 MHz | ss_hot |
-| Phase margin, 500 pF | at least 55 deg | 59.0 deg | ff, 1.62 V, 85 C |
-| Phase margin, 1 nF | at least 55 deg | 59.6 deg | ff, 1.62 V, 85 C |
-| Open-loop DC gain at 0.9 V | at least 85 dB | 120.8 dB | ff, 1.62 V, 85 C |
-| Output ripple after settling | at most 0.5 mV | below 0.001 mV | every corner |
-| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 0.98 us | ss_hot |
-| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.38 us | ss_cold |
-| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.34 us | ss_cold |
-| Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | every corner |
-| Power-down supply current, 85 C | at most 1 uA | 0.19 uA | ff |
-| Power-down output current, 85 C | at most 1 uA | 0.06 uA | ff |
-| Active supply current, 1 nF range | at most 1 mA | 215 uA | tt |
-| Settled error, whole buffer from power-down | at most 5 mV | 0.03 mV | ss_hot |
-| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 80.7 nV/rtHz, missed | ss_hot |
-| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.57 mV | tt |
-| Model against transistors, 1% settling | within 15% | not built | |
+| Figure | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.25 MHz | 1.27 MHz | ss_hot |
+| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.24 MHz | 1.23 MHz | ss_hot |
+| Phase margin, 500 pF | at least 55 deg | 77.6 deg | 68.7 deg | ss_cold_lowrc |
+| Phase margin, 1 nF | at least 55 deg | 78.0 deg | 72.0 deg | ss_cold_lowrc |
+| Phase margin, least of 30 mismatch samples, 500 pF and 1 nF | at least 55 deg | 70.9, 71.4 deg | 62.4, 66.9 deg | ss_cold_lowrc |
+| Open-loop DC gain at 0.9 V | at least 85 dB | 120.1 dB | 116.5 dB | ff, 1.62 V, 85 C |
+| Output ripple after settling | at most 0.5 mV | below 0.001 mV | below 0.001 mV | every corner, and 30 samples at ff_cold and ff, 1.62 V, 85 C |
+| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 1.29 us | 1.34 us | ss_hot |
+| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.75 us | 1.66 us | ss_hot |
+| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.66 us | 1.56 us | ss_cold |
+| Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | 0.6 V (end of the ramp) | every corner |
+| Power-down supply current, 85 C | at most 1 uA | 0.20 uA | 0.22 uA | ff |
+| Power-down output current, 85 C | at most 1 uA | 0.06 uA | 0.07 uA | ff |
+| Active supply current, 1 nF range | at most 1 mA | 199 uA | 186 uA | tt |
+| Settled error, whole buffer from power-down | at most 5 mV | 0.31 mV | 0.39 mV | ss_hot |
+| Class-AB quiescent current, least of 30 samples (MN) | 30 uA to 400 uA | 33.5 uA | 33.7 uA | ss_cold |
+| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 50.7 nV/rtHz | 52.0 nV/rtHz | ss_hot |
+| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.53 mV | 1.78 mV | tt |
+| Model against transistors, 1% settling | within 15% | not built | not built | |
 
-The model row is on signoff/pending, with the drawn core, its own configuration, the planted faults and the datasheet.
+The offset sigma of 30 samples moves with the draw, and 100 samples (`make offset-record`) give 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the extracted core. The drawn core measures 516.7 um by 84.3 um (43,555 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners. The model row is on signoff/pending, with the model's circuit fault and the datasheet.
+
+![Core layout](doc/osalume_core_layout.png)
 
 ## Use
 
-You need ngspice, Python 3 with the packages in requirements.txt, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
+You need ngspice, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit under $PDK_ROOT and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make main` | runs the main benches at the typical corner and prints their figures as a table |
-| `make test` | runs the unit tests, then `signoff run signoff/osalume.toml` at every corner |
+| `make main` | installs the pinned Python packages, draws the core, and runs the main benches at the typical corner on the extracted core, printing their figures as a table |
+| `make test` | installs the pinned Python packages, draws the core, runs the unit tests, then `signoff run signoff/osalume_core.toml` and `signoff run signoff/osalume.toml` at every corner |
 
-`bash .ci/run` installs the Python packages and runs `make test`, as CI does.
+`bash .ci/run` runs `make test` as CI does and prints signoff/pending. These targets are for records too long for CI:
+
+| Command | What it does |
+|---|---|
+| `make offset-record` | offset with 100 mismatch samples at tt, ss_hot and ff, 1.62 V, 85 C |
+| `make noise-breakdown` | input noise at 10 kHz device by device, on the schematic at ss_hot |
+| `make sizing` | the macromodel sweep that sized stages 2 and 3 |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one hand-written SPICE subcircuit per block |
+| layout/ | the klayout.db script that draws the core |
 | benches/ | ngspice testbenches and their waveform measurements |
 | model/ | nodal macromodel and the sizing sweep of stages 2 and 3 |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | unit tests of the measurement code |
+| doc/ | design review table, design notes and the layout picture |
+| scripts/ | the main table, the layout picture, the extracted capacitance table and the noise breakdown |
+| tests/ | unit tests of the measurement code, the macromodel and the layout script, with their cases and the planted faults |
