@@ -1,6 +1,6 @@
 # Extraction loads and class-AB mismatch
 
-The schematic's wire loads were raised to the estimates of the second design review before the core was drawn: 25 fF on v1 and d, 15 fF on v2, 30 fF on gp, 20 fF on gn and 40 fF on each middle node, m and m2. With them, the phase margin at ff, 1.62 V, 85 C was 58.1 deg (500 pF) and 59.1 deg (1 nF) (`signoff sim signoff/osalume.toml loop --corner ff_hot_lowv --at range_1n=0,1`, schematic).
+The schematic's wire loads were raised to the estimates of the design review's second round before the core was drawn: 25 fF on v1 and d, 15 fF on v2, 30 fF on gp, 20 fF on gn and 40 fF on each middle node, m and m2. With them, the phase margin at ff, 1.62 V, 85 C was 58.1 deg (500 pF) and 59.1 deg (1 nF) (`signoff sim signoff/osalume.toml loop --corner ff_hot_lowv --at range_1n=0,1`, schematic).
 
 The class-AB stacks were then widened for mismatch. The first cut kept the current density and the lengths, with four times the area: the stacks carry 8 uA instead of 2 uA, xp1 8/0.5, xp2 8/1, xn1 and xn2 4/0.5, with xpi and xni four times as wide. The PMOS stack's headroom at ss_cold fell to 0.144 V, under the 0.15 V row, because the wider lvt devices have a slightly larger threshold than the 2 um ones. Widening xp1 to 10 um and xp2 to 10 um (the floating PMOS's own width) restored it to 0.177 V.
 
