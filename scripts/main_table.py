@@ -24,7 +24,7 @@ def row_conditions(config):
 
 
 def run(config, bench, conditions):
-    command = ["signoff", "sim", config, bench, "--corner", "tt"]
+    command = ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0"]
     for name, values in sorted(conditions.get(bench, {}).items()):
         command += ["--at", f"{name}={','.join(str(v) for v in sorted(values))}"]
     print(f"running {bench} at tt", file=sys.stderr, flush=True)

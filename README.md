@@ -68,7 +68,7 @@ You need ngspice, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit unde
 
 | Command | What it does |
 |---|---|
-| `make main` | installs the pinned Python packages, draws the core, and runs the main benches at the typical corner on the extracted core, printing their figures as a table |
+| `make main` | installs the pinned Python packages, draws the core, and runs the main benches at the typical corner on the extracted core, without mismatch samples, printing their figures as a table |
 | `make test` | installs the pinned Python packages, draws the core, runs the unit tests, then `signoff run signoff/osalume_core.toml` and `signoff run signoff/osalume.toml` at every corner |
 
 `bash .ci/run` runs `make test` as CI does and prints signoff/pending. These targets are for records too long for CI:
