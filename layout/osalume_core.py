@@ -1,6 +1,8 @@
 # Osalume core layout
 
 import math
+import os
+import sys
 
 import klayout.db as db
 
@@ -322,9 +324,6 @@ def label(cell, layer, text, point):
 # ---------------------------------------------------------------------------
 # The core
 
-import os
-import sys
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "osalume_core"
 MAX_FINGER = 6.0     # tallest finger, so that every diffusion stays near its tap
@@ -333,25 +332,34 @@ TRACK_PITCH = 1.2    # met3 channel tracks, room for facing via pads
 TRACK_WIDTH = 0.4
 DROP_PITCH = 0.8     # drops of one device
 DROP_WIDTH = {"met2": 0.3, "met4": 0.4}
+PAD_HALF = 0.39      # half the height of a via pad on met3, grown for its minimum area
+JOIN_PADS = 1.2      # via pads on one track nearer than this are joined
+
+
+def read_spice(path, subckts=None):
+    """Subcircuits of one netlist, as port lists and element lines."""
+    subckts = {} if subckts is None else subckts
+    current = None
+    for line in open(path):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = subckts[words[1]] = {"ports": words[2:], "lines": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return subckts
 
 
 def read_netlists():
-    """Subcircuits of every file under analog/, as port lists and element lines."""
+    """Subcircuits of every file under analog/."""
     subckts = {}
-    for name in sorted(os.listdir(os.path.join(ROOT, "analog"))):
-        if not name.endswith(".spice"):
-            continue
-        current = None
-        for line in open(os.path.join(ROOT, "analog", name)):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0] == ".subckt":
-                current = subckts[words[1]] = {"ports": words[2:], "lines": []}
-            elif words[0] == ".ends":
-                current = None
-            elif current is not None:
-                current["lines"].append(words)
+    folder = os.path.join(ROOT, "analog")
+    for name in sorted(os.listdir(folder)):
+        if name.endswith(".spice"):
+            read_spice(os.path.join(folder, name), subckts)
     return subckts
 
 
@@ -562,8 +570,7 @@ def draw_core(layout):
         via(cell, pin, "met1", metal)
         y = track_y[net]
         rect(cell, metal, db.DBox(at - half, min(pin.bottom, y - 0.2), at + half, max(pin.top, y + 0.2)))
-        via(cell, db.DBox(at - 0.1, y - 0.1, at + 0.1, y + 0.1), "met2" if upward else "met3",
-            "met3" if upward else "met4")
+        via(cell, db.DBox(at - 0.1, y - 0.1, at + 0.1, y + 0.1), *sorted((metal, "met3")))
 
     # tracks, each from its first drop to its last; via pads closer than a
     # spacing are joined, so that no notch is left between them
@@ -572,8 +579,8 @@ def draw_core(layout):
         y = track_y[net]
         rect(cell, "met3", db.DBox(spots[0] - 0.5, y - TRACK_WIDTH / 2, spots[-1] + 0.5, y + TRACK_WIDTH / 2))
         for left, right in zip(spots, spots[1:]):
-            if right - left < 1.2:
-                rect(cell, "met3", db.DBox(left, y - 0.39, right, y + 0.39))
+            if right - left < JOIN_PADS:
+                rect(cell, "met3", db.DBox(left, y - PAD_HALF, right, y + PAD_HALF))
 
     # port labels on their tracks
     for port in subckts[CELL]["ports"]:

@@ -14,26 +14,9 @@ layout_script = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(layout_script)
 
 
-def read(name):
-    """Subcircuits of one case file, as the script reads analog/."""
-    subckts = {}
-    current = None
-    for line in open(CASES / name):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            current = subckts[words[1]] = {"ports": words[2:], "lines": []}
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(words)
-    return subckts
-
-
 def test_flatten_names_nets_from_the_top():
     print("flattening a two-level case")
-    subckts = read("two_level.spice")
+    subckts = layout_script.read_spice(CASES / "two_level.spice")
     devices = layout_script.flatten(subckts, "top", subckts["top"]["ports"])
     assert sorted(devices) == ["x1.xm1", "x1.xm2", "x2.xm1", "x2.xm2", "xc1"]
     assert devices["x2.xm1"]["pins"] == ["q", "p", "vss", "vss"]
@@ -44,7 +27,7 @@ def test_flatten_names_nets_from_the_top():
 
 def test_flatten_refuses_an_ideal_load():
     print("reading a case with a wire-load capacitor")
-    subckts = read("ideal_load.spice")
+    subckts = layout_script.read_spice(CASES / "ideal_load.spice")
     with pytest.raises(ValueError, match="ideal"):
         layout_script.flatten(subckts, "top", subckts["top"]["ports"])
 
@@ -54,10 +37,10 @@ def test_fingers_stay_short_and_on_grid(width):
     count = layout_script.fingers(width)
     finger = width / count
     print(f"{width} um in {count} fingers of {finger} um")
-    assert finger <= layout_script.MAX_FINGER + 1e-9
-    assert abs(round(finger / 0.005) * 0.005 - finger) < 1e-9
-    assert count == 1 or width / (count - 1) > layout_script.MAX_FINGER or \
-        abs(round(width / (count - 1) / 0.005) * 0.005 - width / (count - 1)) > 1e-9
+    on_grid = lambda n: abs(round(width / n / 0.005) * 0.005 - width / n) < 1e-9
+    short = lambda n: width / n <= layout_script.MAX_FINGER + 1e-9
+    assert on_grid(count) and short(count)
+    assert not any(on_grid(n) and short(n) for n in range(1, count))
 
 
 def test_floorplan_holds_every_core_device(tmp_path):
