@@ -25,5 +25,13 @@ noise v(out) vin lin 1 10e3 10e3
 setplot noise1
 let in_nv = inoise_spectrum*1e9
 print in_nv
+
+* write the spectrum from 10 Hz to 10 MHz
+* The single point above leaves no integrated plot, so this sweep's spectrum is noise2.
+set wr_singlescale
+set wr_vecnames
+noise v(out) vin dec 10 10 10meg
+setplot noise2
+wrdata noise.txt inoise_spectrum
 .endc
 .end

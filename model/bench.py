@@ -1,0 +1,131 @@
+# Osalume model bench
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import osalume_model  # noqa: E402
+
+# the settle bench's step, the loop bench's rest level, and the line
+LOW = 0.8
+HIGH = 1.3
+REST = 0.9
+LINE = 500e-12
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise blocks.BlockError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def build_models(directory, header, netlist, range_1n, line):
+    """The buffer linearised at the loop bench's rest level, and at the final level
+    of each step direction."""
+    print("model: node admittances at three levels", file=sys.stderr)
+    measured = {}
+    for label, level in (("rest", REST), ("high", HIGH), ("low", LOW)):
+        measured[label] = blocks.measure_admittance(os.path.join(directory, label), header, netlist,
+                                                    range_1n, level)
+
+    print("model: drive at full input", file=sys.stderr)
+    stage1_up, line_up = blocks.measure_drive(os.path.join(directory, "drive_up"), header, netlist,
+                                              range_1n, LOW, HIGH, measured["low"]["rest"]["v1"])
+    stage1_down, line_down = blocks.measure_drive(os.path.join(directory, "drive_down"), header,
+                                                  netlist, range_1n, HIGH, LOW,
+                                                  measured["high"]["rest"]["v1"])
+
+    # Check the drive's signs before taking magnitudes
+    if not (stage1_up < 0 < stage1_down and line_down < 0 < line_up):
+        raise blocks.BlockError(
+            f"the drive has the wrong sign (stage 1 {stage1_up:g} A up, {stage1_down:g} A down; "
+            f"line {line_up:g} A up, {line_down:g} A down)")
+    drive = {"stage1_up": -stage1_up, "stage1_down": stage1_down,
+             "line_up": line_up, "line_down": -line_down}
+    return {label: osalume_model.from_blocks(value, line, drive) for label, value in measured.items()}
+
+
+def model_steps(rising, falling, step=HIGH - LOW, stop=10e-6, points=4001):
+    times, up = rising.step(step, stop=stop, points=points)
+    _, down = falling.step(-step, stop=stop, points=points)
+    return times, up + HIGH, down + LOW
+
+
+def describe_roots(label, roots):
+    listed = ", ".join(format_frequency(root / (2 * math.pi)) for root in roots)
+    return f"model {label} (Hz, from the model): {listed}"
+
+
+def format_frequency(value):
+    if abs(value.imag) < 1e-9 * abs(value):
+        return f"{value.real:.4g}"
+    return f"{value.real:.4g}{value.imag:+.4g}j"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Buffer model against the transistors' settle step")
+    parser.add_argument("--edges", nargs=2, type=float, required=True, metavar=("UP", "DOWN"))
+    parser.add_argument("--end", type=float, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        directory = environment("SIGNOFF_DIR")
+        range_1n = int(float(os.environ.get("SIGNOFF_RANGE_1N", "0")))
+        if range_1n:
+            raise blocks.BlockError("the settle step runs in the 500 pF range only")
+
+        # Build the model from the block simulations
+        models = build_models(directory, header, netlist, range_1n, LINE)
+        gain_db, ugb, margin = models["rest"].margins()
+        poles = models["rest"].poles()
+        zeros = models["rest"].zeros()
+
+        # Step the model both ways
+        print("model: large-signal steps", file=sys.stderr)
+        times, up, down = model_steps(models["high"], models["low"])
+        np.savetxt(os.path.join(directory, "model_step.txt"), np.column_stack((times, up, down)),
+                   header="time up down", comments="", fmt="%.10e")
+        model_up = osalume_model.settling_time(times, up)
+        model_down = osalume_model.settling_time(times, down)
+
+        # Step the transistors
+        print("model: transistor settle step", file=sys.stderr)
+        path = blocks.run_settle(directory, header, netlist)
+        transistors = measure.measure_settle(path, args.edges[0], args.edges[1], args.end)
+    except (blocks.BlockError, osalume_model.ModelError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    up_error = abs(model_up * 1e6 - transistors["up_us"]) / transistors["up_us"]
+    down_error = abs(model_down * 1e6 - transistors["down_us"]) / transistors["down_us"]
+    figures = {
+        "gain_db_model": gain_db,
+        "ugb_mhz_model": ugb / 1e6,
+        "pm_deg_model": margin,
+        "up_us_model": model_up * 1e6,
+        "down_us_model": model_down * 1e6,
+        "up_us_transistors": transistors["up_us"],
+        "down_us_transistors": transistors["down_us"],
+        "error_pct": 100 * max(up_error, down_error),
+    }
+
+    print(describe_roots(f"open-loop poles at {REST} V", poles))
+    print(describe_roots(f"open-loop zeros at {REST} V", zeros))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
