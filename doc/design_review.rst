@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, and the drawing added E6. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E6 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - major
      - A current limit of six nb units under FF1's signal device and its range finger (note on the FF1 current limit).
      - stable_500p_mismatch, 30 samples at ff_cold and ff, 1.62 V, 85 C.
+   * - E7
+     - During the falling settle step at tt, d drops far enough to cut FF1 off while stage 1 slews, and gp and gn ring at about 5 MHz until d returns (found by comparing the model's step with the transistors').
+     - minor
+     - No fix. The ringing dies away within about 0.3 us of the end of slewing, and every settling and ripple row is met with it (note on the buffer model). It is recorded in the datasheet.
+     - settle_up, settle_down, stable_500p and stable_500p_mismatch; model_settling compares the two steps at every corner.

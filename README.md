@@ -4,61 +4,35 @@ Osalume is a unity-gain reference buffer for a CMOS image sensor on SKY130. It d
 
 The amplifier has four inverting stages and one Miller capacitor, Cm, from the output back to the first stage's output. A series RC load on the third stage (a MIM capacitor Ca and an active triode resistor Ra) and two common-source feedforward stages (FF1 and FF2) place the zeros that keep the loop stable into the line.
 
-```
-                 +------------------------ Cm ---------------------------+
-                 |                                                       |
-inp --+  +-------v--+  v1   +--------+  v2   +--------+  gp  +-----------+-+
-      +->| stage 1  |------>| stage 2|------>| stage 3|--+-->|  output     |
-fb  --+  | folded   |   |   |  NMOS  |       |  PMOS  |  |   |  Monticelli |--+-- out
-         | cascode  |   |   |   CS   |       |   CS   |  Ca  |  class AB   |  |
-         +----+-----+   |   +--------+       +--------+  |   |             |  CL (line)
-              | d       |                          Ra to vdd |             |
-              |         +------------ FF2: NMOS CS, gate v1, drain out --->|
-              +---------------------- FF1: NMOS CS, gate d, drain gn ----->|
-                                                              +-------------+
-```
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V, and ground |
-| inp | input | level to buffer, 0.8 V to 1.3 V |
-| fb | input | inverting input, tied to out at the load |
-| out | output | line drive, high impedance in power-down |
-| ibias | input | 10 uA sunk into an NMOS diode, also in power-down |
-| pd | input | power-down, high is down |
-| range | input | high selects the 1 nF range |
-
-The top cell is `.subckt osalume vdd vss inp fb out ibias pd range`.
+The datasheet, doc/datasheet.md, gives the block diagram, the pins, the operating conditions, every figure over the corners, the main curves and the model.
 
 ## Results
 
-Each figure is the worst over the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives), unless a corner is named. Both columns are for the circuit of commit c199027. The schematic column comes from `signoff sim signoff/osalume.toml BENCH --schematic` for each bench, with no wire loads. The extracted column comes from `signoff run signoff/osalume.toml`, which simulates the drawn core from its capacitance-only extraction with the bias as schematic; that is the column that is signed off.
+Each figure is the worst over the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives), unless a corner is named. The schematic and extracted columns are for the circuit of commit c199027, which later commits leave unchanged. The schematic column comes from `signoff sim signoff/osalume.toml BENCH --schematic` for each bench, with no wire loads. The extracted column comes from `signoff run signoff/osalume.toml`, which simulates the drawn core from its capacitance-only extraction with the bias as schematic; that is the column that is signed off. The model column comes from the model bench of the sign-off run of commit e3b27cf, whose parameters are block simulations of the same extracted netlist at each corner; a dash marks a figure that the model does not give.
 
-| Figure | Limit | Schematic | Extracted | Where (extracted) |
-|---|---|---|---|---|
-| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.25 MHz | 1.27 MHz | ss_hot |
-| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.24 MHz | 1.23 MHz | ss_hot |
-| Phase margin, 500 pF | at least 55 deg | 77.6 deg | 68.7 deg | ss_cold_lowrc |
-| Phase margin, 1 nF | at least 55 deg | 78.0 deg | 72.0 deg | ss_cold_lowrc |
-| Phase margin, least of 30 mismatch samples, 500 pF and 1 nF | at least 55 deg | 70.9, 71.4 deg | 62.4, 66.9 deg | ss_cold_lowrc |
-| Open-loop DC gain at 0.9 V | at least 85 dB | 120.1 dB | 116.5 dB | ff, 1.62 V, 85 C |
-| Output ripple after settling | at most 0.5 mV | below 0.001 mV | below 0.001 mV | every corner, and 30 samples at ff_cold and ff, 1.62 V, 85 C |
-| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 1.29 us | 1.34 us | ss_hot |
-| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.75 us | 1.66 us | ss_hot |
-| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.66 us | 1.56 us | ss_cold |
-| Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | 0.6 V (end of the ramp) | every corner |
-| Power-down supply current, 85 C | at most 1 uA | 0.20 uA | 0.22 uA | ff |
-| Power-down output current, 85 C | at most 1 uA | 0.06 uA | 0.07 uA | ff |
-| Active supply current, 1 nF range | at most 1 mA | 199 uA | 186 uA | tt |
-| Settled error, whole buffer from power-down | at most 5 mV | 0.31 mV | 0.39 mV | ss_hot |
-| Class-AB quiescent current, least of 30 samples (MN) | 30 uA to 400 uA | 33.5 uA | 33.7 uA | ss_cold |
-| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 50.7 nV/rtHz | 52.0 nV/rtHz | ss_hot |
-| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.53 mV | 1.78 mV | tt |
-| Model against transistors, 1% settling | within 15% | not built | not built | |
+| Figure | Limit | Schematic | Extracted | Model | Where (extracted) |
+|---|---|---|---|---|---|
+| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.25 MHz | 1.27 MHz | 1.28 MHz | ss_hot |
+| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.24 MHz | 1.23 MHz | in doc/load-sweep.md | ss_hot |
+| Phase margin, 500 pF | at least 55 deg | 77.6 deg | 68.7 deg | 73.2 deg | ss_cold_lowrc |
+| Phase margin, 1 nF | at least 55 deg | 78.0 deg | 72.0 deg | in doc/load-sweep.md | ss_cold_lowrc |
+| Phase margin, least of 30 mismatch samples, 500 pF and 1 nF | at least 55 deg | 70.9, 71.4 deg | 62.4, 66.9 deg | – | ss_cold_lowrc |
+| Open-loop DC gain at 0.9 V | at least 85 dB | 120.1 dB | 116.5 dB | 116.5 dB | ff, 1.62 V, 85 C |
+| Output ripple after settling | at most 0.5 mV | below 0.001 mV | below 0.001 mV | – | every corner, and 30 samples at ff_cold and ff, 1.62 V, 85 C |
+| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 1.29 us | 1.34 us | – | ss_hot |
+| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.75 us | 1.66 us | 1.71 us | ss_hot |
+| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.66 us | 1.56 us | 1.67 us | ss_cold |
+| Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | 0.6 V (end of the ramp) | – | every corner |
+| Power-down supply current, 85 C | at most 1 uA | 0.20 uA | 0.22 uA | – | ff |
+| Power-down output current, 85 C | at most 1 uA | 0.06 uA | 0.07 uA | – | ff |
+| Active supply current, 1 nF range | at most 1 mA | 199 uA | 186 uA | – | tt |
+| Settled error, whole buffer from power-down | at most 5 mV | 0.31 mV | 0.39 mV | – | ss_hot |
+| Class-AB quiescent current, least of 30 samples (MN) | 30 uA to 400 uA | 33.5 uA | 33.7 uA | – | ss_cold |
+| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 50.7 nV/rtHz | 52.0 nV/rtHz | – | ss_hot |
+| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.53 mV | 1.78 mV | – | tt |
+| Model against transistors, 1% settling | within 15% | – | – | 9.8%, against the extracted core | ff_cold_highrc |
 
-The offset sigma of 30 samples moves with the draw, and 100 samples (`make offset-record`) give 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the extracted core. The drawn core measures 516.7 um by 84.3 um (43,555 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners. The model row is on signoff/pending, with the model's circuit fault and the datasheet.
+The offset sigma of 30 samples moves with the draw, and 100 samples (`make offset-record`) give 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the extracted core. The drawn core measures 516.7 um by 84.3 um (43,555 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners.
 
 ![Core layout](doc/osalume_core_layout.png)
 
@@ -77,6 +51,8 @@ You need ngspice, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit unde
 |---|---|
 | `make offset-record` | offset with 100 mismatch samples at tt, ss_hot and ff, 1.62 V, 85 C |
 | `make noise-breakdown` | input noise at 10 kHz device by device, on the schematic at ss_hot |
+| `make load-sweep` | the model's bandwidth, margin and settling from 100 pF to 2 nF in both ranges at the five locked corners, with transistor spot checks at three loads, recorded in doc/load-sweep.md |
+| `make datasheet` | the datasheet's tables and curves, from the sign-off run left in build/signoff/osalume |
 | `make sizing` | the macromodel sweep that sized stages 2 and 3 |
 
 ## Layout of the repository
@@ -86,8 +62,8 @@ You need ngspice, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit unde
 | analog/ | one hand-written SPICE subcircuit per block |
 | layout/ | the klayout.db script that draws the core |
 | benches/ | ngspice testbenches and their waveform measurements |
-| model/ | nodal macromodel and the sizing sweep of stages 2 and 3 |
+| model/ | the buffer model with its block simulations and command bench, the load sweep, and the macromodel that sized stages 2 and 3 |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and the layout picture |
-| scripts/ | the main table, the layout picture, the extracted capacitance table and the noise breakdown |
-| tests/ | unit tests of the measurement code, the macromodel and the layout script, with their cases and the planted faults |
+| doc/ | the datasheet and its plots, the design review table, design notes, the load-sweep record and the layout picture |
+| scripts/ | the main table, the datasheet's tables and plots, the layout picture, the extracted capacitance table and the noise breakdown |
+| tests/ | unit tests of the measurement code, the models, the datasheet scripts and the layout script, with their cases and the planted faults |

@@ -1,0 +1,23 @@
+# Buffer model
+
+The model bench builds the nodal model from block simulations of the netlist that the sign-off run uses, then compares its 1% settling with the transistors' settle step. Four faults of the first cuts are recorded here.
+
+## Port nodes probed inside the core
+
+The first admittance deck injected its test current into `xdut.xc.out`. Because out is a port of the core, that name is a new, unconnected node in ngspice, so the out row of the measured matrix was empty and Cm's current was booked against gp and gn (117 pF and 170 pF of apparent coupling). Ports are now probed by their top-level names, and only inner nets by their hierarchical ones.
+
+## Stage 1's slew current counted twice
+
+The large-signal step first saturated the current into v1 at the value measured with v1 held (3.3 uA at tt) and the current into d at its own limit. The mirror then added its share through d a second time, and the model slewed at 0.75 V/us against the transistors' 0.44 V/us, so it settled 25% early. The measured current already holds the pair and the mirror together, so both now saturate together: the limit in volts of input is the measured current over the pair's transconductance plus the mirror's share through d. The model then settled within 10% at every corner.
+
+## A right-half-plane pole in the 1 nF range
+
+With the floating pair's gates folded into gp and gn, the capacitance read at 1 MHz in the 1 nF range had a negative eigenvalue. The gate switches of the range's floating pair hide a node whose delay shows up as a transcapacitance, and the model found a pole at +1 GHz. The gates (vfp, vfn and, in the 1 nF range, the switched copies) are now nodes of their own, and only the reciprocal part of the measured capacitances is kept. The dropped part is the excess phase of the transconductances, which is why the model's phase margin reads 3 deg to 4.5 deg above the loop bench's.
+
+## Margins of a twelve-state loop
+
+python-control's stability_margins turns the state-space loop into polynomials, and with twelve states and a DC gain of 10^6 those overflowed into NaN. The model now evaluates the loop gain by a nodal solve on a logarithmic grid and refines the crossover by root finding. The two-pole test checks the result against the closed form.
+
+## Ringing during the falling slew
+
+The transistors' output falls in steps of about 0.2 us during the falling step, which the model does not show. A run at tt with the inner nodes saved shows gp and gn ringing at about 5 MHz, with gn swinging between 0.57 V and 0.85 V and Ra's middle node rising up to 94 mV above vdd, for as long as d stays below 0.55 V. There FF1 is cut off. The ringing dies away within about 0.3 us of d's return, and the settling and ripple rows are met with it. Its frequency lies close to the model's complex open-loop pole pair (4.5 MHz in magnitude at tt), which the outer loop no longer damps while stage 1 is saturated. That is a reading of the waveforms, not a tested cause, and no fix was tried.
