@@ -6,7 +6,7 @@ MAIN_BENCHES := loop settle wake pd inrange noise oppoint buffer
 PYTHON ?= python3
 GDS := build/gds/osalume_core.gds
 
-.PHONY: main test setup gds unit signoff signoff-core offset-record noise-breakdown sizing clean
+.PHONY: main test setup gds unit signoff signoff-core offset-record noise-breakdown sizing load-sweep datasheet clean
 
 # main benches at the typical corner, on the extracted core, one table
 main: setup gds
@@ -42,6 +42,21 @@ offset-record: setup gds
 noise-breakdown: setup
 	signoff sim $(CONFIG) noise --corner ss_hot --schematic | grep -v '^row'
 	$(PYTHON) scripts/noise_breakdown.py build/signoff/osalume.sim.noise/spec/noise/ss_hot build/noise_breakdown
+
+# model over the line at every corner and range, with transistor spot checks
+load-sweep: RUNS_DIR := build/signoff/osalume.sim.model/spec/model
+load-sweep: WORK_DIR := build/load_sweep
+load-sweep: RECORD := doc/load-sweep.md
+load-sweep: PLOT := doc/plots/load_sweep.png
+load-sweep: setup gds
+	signoff sim $(CONFIG) model | grep -v '^row'
+	$(PYTHON) model/load_sweep.py $(RUNS_DIR) $(WORK_DIR) $(RECORD) $(PLOT)
+
+# datasheet tables and curves from the sign-off run left in build/; RUN names that run
+RUN ?= the last run of `signoff run signoff/osalume.toml` in build/signoff/osalume
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/osalume/spec doc/plots
+	$(PYTHON) scripts/datasheet_table.py build/signoff/osalume/spec doc/datasheet.md --run "$(RUN)"
 
 # macromodel sweep used to size stages 2 and 3
 sizing:

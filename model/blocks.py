@@ -17,14 +17,18 @@ NODE_NETS = {
     "m": ("x3_m", "x3.m"),
     "m2": ("x3_m2", "x3.m2"),
     "gn": ("gn", "gn"),
+    "fold1": ("x1_fold1", "x1.fold1"),
+    "fold2": ("x1_fold2", "x1.fold2"),
     "vfp": ("vfp", "vfp"),
     "vfn": ("vfn", "vfn"),
     "vfp2": ("xo_vfp2", "xo.vfp2"),
     "vfn2": ("xo_vfn2", "xo.vfn2"),
 }
-# The floating pair's gates are nodes of their own: folded into gp and gn they
-# leave a capacitance matrix that is not positive definite in the 1 nF range.
-NODES_500P = ("v1", "d", "v2", "gp", "m", "gn", "out", "vfp", "vfn")
+# The floating pair's gates and stage 1's folding nodes are nodes of their own.
+# Folded into gp and gn, the gates leave a capacitance matrix that is not positive
+# definite in the 1 nF range; folded into v1 and d, the folding nodes take stage
+# 1's excess phase with them, and the phase margin reads 3 deg high.
+NODES_500P = ("v1", "d", "v2", "gp", "m", "gn", "out", "vfp", "vfn", "fold1", "fold2")
 NODES_1N = NODES_500P + ("m2", "vfp2", "vfn2")
 
 # analysis points; the loop break is open above 1 Hz

@@ -177,6 +177,16 @@ class Model:
         margin = 180 + math.degrees(phase[k] + step)
         return 20 * math.log10(dc), crossover, margin
 
+    def stage1_transconductance(self):
+        """Current drawn out of v1 per volt of inp less fb at DC, with v1 and out held
+        as the drive deck holds them: the pair's share and the mirror's together."""
+        g, _ = self.matrices()
+        v1, out = self.index["v1"], self.index["out"]
+        others = [k for k in range(len(self.nodes)) if k not in (v1, out)]
+        b_diff = (self.b_inp - self.b_fb) / 2
+        inner = np.linalg.solve(g[np.ix_(others, others)], b_diff[others])
+        return -(b_diff[v1] - g[v1, others] @ inner)
+
     def closed_conductances(self, g):
         """G with fb tied to out, as in the unity-gain loop."""
         return g - np.outer(self.b_fb, np.eye(len(self.nodes))[self.index["out"]])
@@ -201,8 +211,7 @@ class Model:
         rest = np.linalg.solve(closed, self.b_inp * (-size))
         c_inverse = np.linalg.inv(c)
         # Saturate the pair and its mirror together, so that v1 gets i_up or i_down
-        d = self.index["d"]
-        gm_v1 = -b_diff[v1] + g[v1, d] * b_diff[d] / g[d, d]
+        gm_v1 = self.stage1_transconductance()
         if gm_v1 <= 0:
             raise ModelError("a rise of inp does not pull v1 down, so stage 1's sign is wrong")
         limit_up = self.i_up / gm_v1
@@ -271,13 +280,10 @@ def from_blocks(measured, line, drive):
     index = {name: k for k, name in enumerate(nodes)}
     g = np.asarray(measured["g"], dtype=float)
 
-    # Keep the reciprocal part of the capacitances. The rest is the excess phase of
-    # the transconductances through hidden nodes, far above the crossover, and on
-    # its own it can make the capacitance matrix indefinite.
+    # Keep the capacitance matrix whole. Its unequal off-diagonal pairs are the
+    # transistors' own transcapacitances and the excess phase of hidden nodes, and
+    # its symmetric part alone need not be positive definite.
     c = np.asarray(measured["c"], dtype=float)
-    c = (c + c.T) / 2
-    if np.min(np.linalg.eigvalsh(c)) <= 0:
-        raise ModelError("the measured capacitance matrix is not positive definite")
     params = {}
 
     # Name the transconductances and node conductances
@@ -301,11 +307,10 @@ def from_blocks(measured, line, drive):
     # Keep the rest as couplings
     bare = Model(nodes, params, measured["b_inp"], measured["b_fb"], 0.0)
     named_g, named_c = bare.matrices()
-    b_inp = np.asarray(measured["b_inp"], dtype=float)
-    b_fb = np.asarray(measured["b_fb"], dtype=float)
-    gm_v1 = (b_inp - b_fb)[index["v1"]] / 2
-    if gm_v1 >= 0:
+    model = Model(nodes, params, measured["b_inp"], measured["b_fb"], line,
+                  coupling_g=g - named_g, coupling_c=c - named_c,
+                  i_up=drive["stage1_up"], i_down=drive["stage1_down"],
+                  line_up=drive["line_up"], line_down=drive["line_down"])
+    if model.stage1_transconductance() <= 0:
         raise ModelError("a rise of inp does not pull v1 down, so stage 1's sign is wrong")
-    return Model(nodes, params, b_inp, b_fb, line, coupling_g=g - named_g,
-                 coupling_c=c - named_c, i_up=drive["stage1_up"], i_down=drive["stage1_down"],
-                 line_up=drive["line_up"], line_down=drive["line_down"])
+    return model

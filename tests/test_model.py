@@ -212,13 +212,14 @@ def test_wrong_stage_sign_in_measurement_fails():
         osalume_model.from_blocks(measured, 500e-12, drive)
 
 
-def test_indefinite_capacitance_fails():
-    c = np.array([[1e-12, 2e-12, 0], [2e-12, 1e-12, 0], [0, 0, 1e-12]])
+def test_node_without_capacitance_fails():
+    c = np.diag([1e-12, 0.0, 1e-12])
     measured = {"nodes": NODES, "g": np.eye(3) * 1e-6, "c": c,
                 "b_inp": np.array([-1e-5, 0, 0]), "b_fb": np.array([1e-5, 0, 0])}
     drive = dict(stage1_up=1e-6, stage1_down=1e-6, line_up=1e-3, line_down=1e-3)
-    with pytest.raises(ModelError, match="positive definite"):
-        osalume_model.from_blocks(measured, 500e-12, drive)
+    model = osalume_model.from_blocks(measured, 500e-12, drive)
+    with pytest.raises(ModelError, match="singular"):
+        model.margins()
 
 
 def test_named_elements_rebuild_the_measured_matrices():

@@ -92,13 +92,13 @@ The range pin switches fingers at their sources and gates, and the range bench t
 
 ## The model
 
-The Python model (model/osalume_model.py) is the buffer's nodal small-signal equations, (G + sC) v = b_inp v(inp) + b_fb v(fb), over the nodes v1, d, v2, gp, m, gn, out and the floating pair's gates, with the 1 nF range's extra nodes. Its conductances, transconductances and capacitances are measured at each corner from the netlist that the sign-off run simulates (model/blocks.py): a current is injected into each node in turn with the loop closed at DC, and the measured impedance matrix is inverted. The named elements (gm2, gm3, Cm, Ca, Ra, gmp, gmn, FF1, FF2 and the rest) are read from that matrix, and what they leave over is kept as coupling, so that the model reproduces what was measured. The large-signal step adds the two limits that were measured with the input stepped and the loop open: the current that stage 1 can push into v1, which sets the slew rate through Cm, and the current that the output can push into the line.
+The Python model (model/osalume_model.py) is the buffer's nodal small-signal equations, (G + sC) v = b_inp v(inp) + b_fb v(fb), over the nodes v1, d, v2, gp, m, gn and out, stage 1's folding nodes and the floating pair's gates, with the 1 nF range's extra nodes. Its conductances, transconductances and capacitances are measured at each corner from the netlist that the sign-off run simulates (model/blocks.py): a current is injected into each node in turn with the loop closed at DC, and the measured impedance matrix is inverted. The named elements (gm2, gm3, Cm, Ca, Ra, gmp, gmn, FF1, FF2 and the rest) are read from that matrix, and what they leave over is kept as coupling, so that the model reproduces what was measured. The large-signal step adds the two limits that were measured with the input stepped and the loop open: the current that stage 1 can push into v1, which sets the slew rate through Cm, and the current that the output can push into the line.
 
 The model bench (`model` in signoff/osalume.toml) prints the model's loop gain, bandwidth, phase margin, open-loop poles and zeros and both settling times, runs the settle bench's step on the transistors, and prints the error of the worse direction. The curve below is the tt run.
 
 ![Model against transistors](plots/model.png)
 
-The model's phase margin reads about 3 deg above the loop bench's at tt, because the model keeps only the reciprocal part of the measured capacitances and so drops the excess phase of the transconductances far above the crossover. Its bandwidth agrees within 1%. During the falling step, the transistors' output descends in steps of about 0.2 us, which the model does not show. gp and gn ring at about 5 MHz while d is low enough to cut FF1 off, and the ringing dies away once stage 1 leaves slewing. The settling and ripple rows are met with it, and doc/notes/model.md gives what was seen.
+The model's bandwidth agrees with the loop bench's within 0.5% and its phase margin within 1 deg at every corner. During the falling step, the transistors' output descends in steps of about 0.2 us, which the model does not show. gp and gn ring at about 5 MHz while d is low enough to cut FF1 off, and the ringing dies away once stage 1 leaves slewing. The settling and ripple rows are met with it, and doc/notes/model.md gives what was seen.
 
 The model also serves the load sweep from 100 pF to 2 nF in both ranges at the five locked corners (`make load-sweep`), which is too long for CI. Its record is doc/load-sweep.md.
 

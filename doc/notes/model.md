@@ -12,12 +12,12 @@ The large-signal step first saturated the current into v1 at the value measured 
 
 ## A right-half-plane pole in the 1 nF range
 
-With the floating pair's gates folded into gp and gn, the capacitance read at 1 MHz in the 1 nF range had a negative eigenvalue. The gate switches of the range's floating pair hide a node whose delay shows up as a transcapacitance, and the model found a pole at +1 GHz. The gates (vfp, vfn and, in the 1 nF range, the switched copies) are now nodes of their own, and only the reciprocal part of the measured capacitances is kept. The dropped part is the excess phase of the transconductances, which is why the model's phase margin reads 3 deg to 4.5 deg above the loop bench's.
+With the floating pair's gates folded into gp and gn, the capacitance read at 1 MHz in the 1 nF range had a negative eigenvalue. The gate switches of the range's floating pair hide a node whose delay shows up as a transcapacitance, and the model found a pole at +1 GHz. Keeping only the reciprocal part of the capacitances removed that pole, but it also dropped the excess phase of the transconductances, and the model's phase margin then read 3 deg to 4.5 deg above the loop bench's. The gates (vfp, vfn and the 1 nF range's switched copies) and stage 1's folding nodes are now nodes of their own, and the capacitance matrix is kept whole. The model's phase margin now lies within 1 deg of the loop bench's at every corner, and its bandwidth within 0.5%.
 
-## Margins of a twelve-state loop
+## Margins of a loop with many states
 
 python-control's stability_margins turns the state-space loop into polynomials, and with twelve states and a DC gain of 10^6 those overflowed into NaN. The model now evaluates the loop gain by a nodal solve on a logarithmic grid and refines the crossover by root finding. The two-pole test checks the result against the closed form.
 
 ## Ringing during the falling slew
 
-The transistors' output falls in steps of about 0.2 us during the falling step, which the model does not show. A run at tt with the inner nodes saved shows gp and gn ringing at about 5 MHz, with gn swinging between 0.57 V and 0.85 V and Ra's middle node rising up to 94 mV above vdd, for as long as d stays below 0.55 V. There FF1 is cut off. The ringing dies away within about 0.3 us of d's return, and the settling and ripple rows are met with it. Its frequency lies close to the model's complex open-loop pole pair (4.5 MHz in magnitude at tt), which the outer loop no longer damps while stage 1 is saturated. That is a reading of the waveforms, not a tested cause, and no fix was tried.
+The transistors' output falls in steps of about 0.2 us during the falling step, which the model does not show. A run at tt with the inner nodes saved shows gp and gn ringing at about 5 MHz, with gn swinging between 0.57 V and 0.85 V and Ra's middle node rising up to 94 mV above vdd, for as long as d stays below 0.55 V. There FF1 is cut off. The ringing dies away within about 0.3 us of d's return, and the settling and ripple rows are met with it. Its frequency lies close to the model's complex open-loop pole pair (4.5 MHz in magnitude at tt, before the folding nodes were added), which the outer loop no longer damps while stage 1 is saturated. That is a reading of the waveforms, not a tested cause, and no fix was tried.
