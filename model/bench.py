@@ -121,6 +121,8 @@ def main(argv=None):
     }
 
     print(describe_roots(f"open-loop poles at {REST} V", poles))
+    print(f"model modes above {osalume_model.BAND_HZ:g} Hz reflected into the left half-plane at "
+          f"{REST} V (from the model): {models['rest'].reflected}")
     print(describe_roots(f"open-loop zeros at {REST} V", zeros))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -47,6 +47,10 @@ CAPACITANCES = {
 }
 
 
+# top of the band that the block simulations resolve, ten times their last point
+BAND_HZ = 1e9
+
+
 class ModelError(Exception):
     pass
 
@@ -78,6 +82,7 @@ class Model:
         self.i_down = i_down
         self.line_up = line_up
         self.line_down = line_down
+        self.reflected = 0
 
     def copy(self, **changes):
         fields = dict(nodes=self.nodes, params=self.params, b_inp=self.b_inp, b_fb=self.b_fb,
@@ -112,14 +117,29 @@ class Model:
             raise ModelError("the coupling matrices do not match the node list")
         return g, c
 
-    def state_space(self):
-        """Open loop from fb to out, with inp held."""
+    def dynamics(self):
+        """A and C^-1 of x' = A x + C^-1 i, with every mode above the band that the
+        block simulations resolve reflected into the left half-plane. Those modes
+        come from the capacitances' unequal pairs read at 1 MHz, they can land in
+        the right half-plane at tens of gigahertz, and near the crossover they act
+        as a static gain either way."""
         g, c = self.matrices()
         try:
             c_inverse = np.linalg.inv(c)
         except np.linalg.LinAlgError:
             raise ModelError("the capacitance matrix is singular, so a node has no capacitance") from None
         a = -c_inverse @ g
+        values, vectors = np.linalg.eig(a)
+        reflected = (np.abs(values) > 2 * math.pi * BAND_HZ) & (values.real > 0)
+        self.reflected = int(np.count_nonzero(reflected))
+        if self.reflected:
+            values = np.where(reflected, -values.real + 1j * values.imag, values)
+            a = (vectors @ np.diag(values) @ np.linalg.inv(vectors)).real
+        return a, c_inverse
+
+    def state_space(self):
+        """Open loop from fb to out, with inp held."""
+        a, c_inverse = self.dynamics()
         b = (c_inverse @ self.b_fb).reshape(-1, 1)
         out = np.zeros((1, len(self.nodes)))
         out[0, self.index["out"]] = 1.0
@@ -127,9 +147,11 @@ class Model:
 
     def loop_gain(self, frequencies):
         """Return ratio around the unity-gain loop, positive at DC."""
-        g, c = self.matrices()
+        a, c_inverse = self.dynamics()
+        b = c_inverse @ self.b_fb
         out = self.index["out"]
-        values = [-np.linalg.solve(g + 2j * math.pi * f * c, self.b_fb)[out] for f in frequencies]
+        identity = np.eye(len(self.nodes))
+        values = [-np.linalg.solve(2j * math.pi * f * identity - a, b)[out] for f in frequencies]
         return np.array(values)
 
     def poles(self):
@@ -192,8 +214,9 @@ class Model:
         return g - np.outer(self.b_fb, np.eye(len(self.nodes))[self.index["out"]])
 
     def closed_loop_poles(self):
-        g, c = self.matrices()
-        return np.sort_complex(np.linalg.eigvals(-np.linalg.solve(c, self.closed_conductances(g))))
+        a, c_inverse = self.dynamics()
+        closed = a + c_inverse @ np.outer(self.b_fb, np.eye(len(self.nodes))[self.index["out"]])
+        return np.sort_complex(np.linalg.eigvals(closed))
 
     # large-signal step
     def step(self, size, edge=10e-9, stop=10e-6, points=2001):
@@ -209,7 +232,7 @@ class Model:
 
         # Start at rest, the step still ahead
         rest = np.linalg.solve(closed, self.b_inp * (-size))
-        c_inverse = np.linalg.inv(c)
+        a, c_inverse = self.dynamics()
         # Saturate the pair and its mirror together, so that v1 gets i_up or i_down
         gm_v1 = self.stage1_transconductance()
         if gm_v1 <= 0:
@@ -225,10 +248,9 @@ class Model:
             vd = vin - x[out]
             vcm = (vin + x[out]) / 2
             drive = b_diff * saturate(vd, limit_up if vd >= 0 else limit_down) + b_common * vcm
-            current = drive - g @ x
             device = -(g[out] @ x)
-            current[out] = drive[out] + min(max(device, -self.line_down), self.line_up)
-            return c_inverse @ current
+            drive[out] += min(max(device, -self.line_down), self.line_up) - device
+            return a @ x + c_inverse @ drive
 
         times = np.linspace(0.0, stop, points)
         solution = solve_ivp(derivative, (0.0, stop), rest, method="LSODA", t_eval=times,

@@ -237,3 +237,15 @@ def test_named_elements_rebuild_the_measured_matrices():
     assert np.allclose(rebuilt_c, c, rtol=0, atol=1e-27)
     assert model.params["gm2"] == g[2, 0]
     assert model.params["cm"] == pytest.approx(-c[0, 6])
+
+
+def test_mode_above_the_band_is_reflected():
+    # d given a negative conductance, a right-half-plane pole far above the band
+    model = two_pole()
+    params = dict(model.params, gd=-1e-3, cd=1e-15)
+    reflected = model.copy(params=params)
+    gain_db, ugb, margin = reflected.margins()
+    print(f"model: {reflected.reflected} mode reflected, ugb {ugb / 1e6:.4f} MHz, margin {margin:.3f} deg")
+    assert reflected.reflected == 1
+    assert np.max(reflected.poles().real) < 0
+    assert (ugb, margin) == pytest.approx(model.margins()[1:], rel=1e-6)

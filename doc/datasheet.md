@@ -88,7 +88,7 @@ With pd high, the bias switches off every mirror, the core clamps v1, d, gp and 
 
 ## Changing range while active
 
-The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by a few millivolts and is back at its settled error well before the next edge, 10 us later. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps some margin (62 deg from the model at tt), but no row of the specification covers it.
+The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by a few millivolts and is back at its settled error well before the next edge, 10 us later. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps only 54.9 deg to 59.2 deg of margin over the locked corners (the load sweep), and no row of the specification covers it.
 
 ## The model
 
@@ -100,7 +100,9 @@ The model bench (`model` in signoff/osalume.toml) prints the model's loop gain, 
 
 The model's bandwidth agrees with the loop bench's within 0.5% and its phase margin within 1 deg at every corner. During the falling step, the transistors' output descends in steps of about 0.2 us, which the model does not show. gp and gn ring at about 5 MHz while d is low enough to cut FF1 off, and the ringing dies away once stage 1 leaves slewing. The settling and ripple rows are met with it, and doc/notes/model.md gives what was seen.
 
-The model also serves the load sweep from 100 pF to 2 nF in both ranges at the five locked corners (`make load-sweep`), which is too long for CI. Its record is doc/load-sweep.md.
+The model also serves the load sweep from 100 pF to 2 nF in both ranges at the five locked corners (`make load-sweep`), which is too long for CI. Its record, doc/load-sweep.md, holds the model's figures at eight loads and the loop and settle benches on the extracted core at 200 pF, 1 nF and 2 nF. Every row with a limit is met at its own range and load. In the 500 pF range the transistors' phase margin falls to 54.9 deg to 59.2 deg into 1 nF and to 32 deg to 36 deg into 2 nF, so set the range pin to match the line. The model's bandwidth and margin follow the transistors within 1.1% and 0.8 deg at every spot check, but its settling time runs 15% to 50% longer than theirs in 17 of the 60 spot-check steps, all at loads heavier than the range's own, where the margin is low.
+
+![Load sweep](plots/load_sweep.png)
 
 ## Layout
 
@@ -114,5 +116,5 @@ The drawn core measures 516.7 um by 84.3 um (43,555 um²). Stage 1 sits at the i
 - Extraction is capacitance only. Wire resistance, most of all in the supply and output straps that carry the line current, is not in any figure.
 - Mismatch was run with 30 fixed-seed samples, at the corners that the project rows name. The offset sigma moves with the draw (1.58 mV to 1.78 mV in the records in doc/notes/offset.md).
 - Noise is from .noise at 10 kHz and as a spectrum. No transient noise was run.
-- Loads other than 500 pF and 1 nF are covered only by the model's load sweep and its transistor spot checks.
+- Loads other than 500 pF and 1 nF are covered only by the model's load sweep and its transistor spot checks, at the five locked corners and not at the three crossings.
 - Changing range while the input steps, and a range pin that is not at a rail, were not simulated.
