@@ -30,5 +30,12 @@ meas tran fall_high_mv max error_mv from=15u to=25u
 meas tran fall_low_mv min error_mv from=15u to=25u
 meas tran rise_end_mv avg error_mv from=14u to=15u
 meas tran fall_end_mv avg error_mv from=24u to=25u
+
+* report the worse settled error of both edges
+let end_mv = abs(rise_end_mv)
+if abs(fall_end_mv) > end_mv
+  let end_mv = abs(fall_end_mv)
+end
+print end_mv
 .endc
 .end

@@ -117,6 +117,14 @@ def new_figure(rows=1):
     return figure, list(axes[:, 0])
 
 
+def finish(axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=8)
+    axis.grid(True, alpha=0.3)
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -184,11 +192,7 @@ def plot_step(spec, values, out):
         label = corner if where != slowest else f"{corner} (slowest)"
         axis.plot(t * 1e6, out_v, label=f"v(out), {label}")
 
-    axis.set_xlabel("Time (us)")
-    axis.set_ylabel("Voltage (V)")
-    axis.set_title(f"Step 0.8 V to 1.3 V and back, 500 pF, {names(typical, slowest)}")
-    axis.legend(fontsize=8)
-    axis.grid(True, alpha=0.3)
+    finish(axis, "Time (us)", "Voltage (V)", f"Step 0.8 V to 1.3 V and back, 500 pF, {names(typical, slowest)}")
     save(figure, out / "step.png")
     return f"{names(typical, slowest)} (longest settling at {corner_of(slowest)})"
 
@@ -288,11 +292,7 @@ def plot_offset(spec, values, out):
     counts = axis.hist(offsets, bins=max(5, int(round(math.sqrt(offsets.size)))), edgecolor="black",
                        label=f"{offsets.size} samples, mean {mean:.2f} mV, sigma {sigma:.2f} mV")[0]
     axis.set_ylim(0, 1.3 * counts.max())
-    axis.set_xlabel("Input offset (mV)")
-    axis.set_ylabel("Samples")
-    axis.set_title(f"Input offset over mismatch samples, {TYPICAL}")
-    axis.legend(fontsize=8)
-    axis.grid(True, alpha=0.3)
+    finish(axis, "Input offset (mV)", "Samples", f"Input offset over mismatch samples, {TYPICAL}")
     save(figure, out / "offset.png")
     return f"{TYPICAL}, {offsets.size} samples"
 
