@@ -53,10 +53,10 @@ load-sweep: setup gds
 	$(PYTHON) model/load_sweep.py $(RUNS_DIR) $(WORK_DIR) $(RECORD) $(PLOT)
 
 # datasheet tables and curves from the sign-off run left in build/; RUN names that run
-RUN ?= the last run of `signoff run signoff/osalume.toml` in build/signoff/osalume
+RUN ?= the last sign-off run of signoff/osalume.toml left in build/signoff/osalume
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/osalume/spec doc/plots
-	$(PYTHON) scripts/datasheet_table.py build/signoff/osalume/spec doc/datasheet.md --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_table.py build/signoff/osalume/spec doc/datasheet.md --run '$(RUN)'
 
 # macromodel sweep used to size stages 2 and 3
 sizing:

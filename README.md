@@ -8,31 +8,32 @@ The datasheet, doc/datasheet.md, gives the block diagram, the pins, the operatin
 
 ## Results
 
-Each figure is the worst over the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives), unless a corner is named. The schematic and extracted columns are for the circuit of commit c199027, which later commits leave unchanged. The schematic column comes from `signoff sim signoff/osalume.toml BENCH --schematic` for each bench, with no wire loads. The extracted column comes from `signoff run signoff/osalume.toml`, which simulates the drawn core from its capacitance-only extraction with the bias as schematic; that is the column that is signed off. The model column comes from the model bench of the sign-off run of commit e3b27cf, whose parameters are block simulations of the same extracted netlist at each corner; a dash marks a figure that the model does not give.
+Each figure is the worst over the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives), unless a corner is named. The schematic and extracted columns are for the circuit of commit c199027, which later commits leave unchanged. The schematic column comes from `signoff sim signoff/osalume.toml BENCH --schematic` for each bench, with no wire loads. The extracted column comes from `signoff run signoff/osalume.toml`, which simulates the drawn core from its capacitance-only extraction with the bias as schematic; that is the column that is signed off. The model column comes from the model bench of the sign-off run of commit e7cdfdf, whose parameters are block simulations of the same extracted netlist at each corner, except the 1 nF range's figures, which come from `make load-sweep` at the five locked corners only; a dash marks a figure that the model does not give.
 
 | Figure | Limit | Schematic | Extracted | Model | Where (extracted) |
 |---|---|---|---|---|---|
-| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.25 MHz | 1.27 MHz | 1.28 MHz | ss_hot |
-| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.24 MHz | 1.23 MHz | in doc/load-sweep.md | ss_hot |
-| Phase margin, 500 pF | at least 55 deg | 77.6 deg | 68.7 deg | 73.2 deg | ss_cold_lowrc |
-| Phase margin, 1 nF | at least 55 deg | 78.0 deg | 72.0 deg | in doc/load-sweep.md | ss_cold_lowrc |
+| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.25 MHz | 1.27 MHz | 1.26 MHz | ss_hot |
+| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.24 MHz | 1.23 MHz | 1.21 MHz | ss_hot |
+| Phase margin, 500 pF | at least 55 deg | 77.6 deg | 68.7 deg | 69.5 deg | ss_cold_lowrc |
+| Phase margin, 1 nF | at least 55 deg | 78.0 deg | 72.0 deg | 79.6 deg (ff_hot) | ss_cold_lowrc |
 | Phase margin, least of 30 mismatch samples, 500 pF and 1 nF | at least 55 deg | 70.9, 71.4 deg | 62.4, 66.9 deg | – | ss_cold_lowrc |
 | Open-loop DC gain at 0.9 V | at least 85 dB | 120.1 dB | 116.5 dB | 116.5 dB | ff, 1.62 V, 85 C |
 | Output ripple after settling | at most 0.5 mV | below 0.001 mV | below 0.001 mV | – | every corner, and 30 samples at ff_cold and ff, 1.62 V, 85 C |
 | Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 1.29 us | 1.34 us | – | ss_hot |
-| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.75 us | 1.66 us | 1.71 us | ss_hot |
-| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.66 us | 1.56 us | 1.67 us | ss_cold |
+| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.75 us | 1.66 us | 1.70 us | ss_hot |
+| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.66 us | 1.56 us | 1.66 us | ss_cold |
 | Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | 0.6 V (end of the ramp) | – | every corner |
 | Power-down supply current, 85 C | at most 1 uA | 0.20 uA | 0.22 uA | – | ff |
 | Power-down output current, 85 C | at most 1 uA | 0.06 uA | 0.07 uA | – | ff |
 | Active supply current, 1 nF range | at most 1 mA | 199 uA | 186 uA | – | tt |
 | Settled error, whole buffer from power-down | at most 5 mV | 0.31 mV | 0.39 mV | – | ss_hot |
+| Settled error 10 us after a range change while active (project row) | at most 5 mV | – | 0.38 mV | – | ss_hot |
 | Class-AB quiescent current, least of 30 samples (MN) | 30 uA to 400 uA | 33.5 uA | 33.7 uA | – | ss_cold |
 | Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 50.7 nV/rtHz | 52.0 nV/rtHz | – | ss_hot |
 | Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.53 mV | 1.78 mV | – | tt |
-| Model against transistors, 1% settling | within 15% | – | – | 9.8%, against the extracted core | ff_cold_highrc |
+| Model against transistors, 1% settling | within 15% | – | – | 9.1%, against the extracted core | ff_cold_highrc |
 
-The offset sigma of 30 samples moves with the draw, and 100 samples (`make offset-record`) give 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the extracted core. The drawn core measures 516.7 um by 84.3 um (43,555 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners.
+The offset sigma of 30 samples moves with the draw, and 100 samples (`make offset-record`) give 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the extracted core. The schematic column was not run for the range-change row, which came with the extracted core. The drawn core measures 516.7 um by 84.3 um (43,555 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners.
 
 ![Core layout](doc/osalume_core_layout.png)
 

@@ -52,6 +52,83 @@ The corners are the specification's five (tt at 1.8 V and 27 C; ss at 1.62 V and
 Each row is a row of the specification or of the project, judged by `signoff run signoff/osalume.toml`. Min and max are over the eight corners (or over the 30 mismatch samples, where the row has samples), and typ is the tt figure (both ranges where the row has both). "Extracted core" means the drawn core from its capacitance-only extraction by Magic with the bias as schematic, which is what each run folder's cells.spice holds. "Model" means the Python model, whose parameters come from block simulations of that same netlist at the same corner.
 
 <!-- characteristics: written by scripts/datasheet_table.py -->
+Figures from the sign-off run of signoff/osalume.toml at commit e7cdfdf on 2026-12-24, which ended SIGNOFF PASS.
+
+| Row | Figure | Min | Typ | Max | Limit | Unit | From | Note |
+|---|---|---|---|---|---|---|---|---|
+| ugb_500p | Unity-gain bandwidth, 500 pF range and load | 1.27 | 1.54 | 1.87 | ≥ 1 | MHz | extracted core |  |
+| ugb_1n | Unity-gain bandwidth, 1 nF range and load | 1.23 | 1.49 | 1.79 | ≥ 0.6 | MHz | extracted core |  |
+| pm_500p | Phase margin, 500 pF range and load | 68.7 | 82.1 | 89.2 | ≥ 55 | deg | extracted core |  |
+| pm_1n | Phase margin, 1 nF range and load | 72.0 | 83.2 | 89.4 | ≥ 55 | deg | extracted core |  |
+| gain_500p | Open-loop DC gain, output at 0.9 V, 500 pF range | 117 | 122 | 123 | ≥ 85 | dB | extracted core |  |
+| gain_1n | Open-loop DC gain, output at 0.9 V, 1 nF range | 117 | 122 | 123 | ≥ 85 | dB | extracted core |  |
+| stable_500p | Output peak-to-peak over the last 1 us of each settled level, 500 pF range and load | 1e-08 | 9.53e-06 | 7.42e-05 | ≤ 0.5 | mV | extracted core |  |
+| stable_1n | Output peak-to-peak over the last 1 us after wake-up, 1 nF range and load | 1e-08 | 7e-08 | 7e-08 | ≤ 0.5 | mV | extracted core |  |
+| wake_1n | Wake-up from power-down to 1% of 0.9 V, output from 0 V, 1 nF range and load | 0.940 | 1.09 | 1.34 | ≤ 20 | us | extracted core |  |
+| settle_up | 1% settling of a 0.8 V to 1.3 V step, 500 pF range and load | 1.17 | 1.39 | 1.66 | ≤ 3 | us | extracted core |  |
+| settle_down | 1% settling of a 1.3 V to 0.8 V step, 500 pF range and load | 1.27 | 1.30 | 1.56 | ≤ 3 | us | extracted core |  |
+| input_range | Lowest input that the buffer follows within 5 mV | 0.600 | 0.600 | 0.600 | ≤ 0.8 | V | extracted core |  |
+| pd_current | Supply current in power-down at 85 C, both ranges | 0.0047 | 0.0307 / 0.0307 | 0.216 | ≤ 1 | uA | extracted core |  |
+| pd_output | Output pin current in power-down at 85 C, both ranges, line held at 0 V and at 1.3 V | 0.0019 | 0.0117 / 0.0117 | 0.0689 | ≤ 1 | uA | extracted core |  |
+| active_current | Active supply current, 1 nF range, settled at 0.9 V | 186 | 186 | 186 | ≤ 1000 | uA | extracted core | tt |
+| function_tt | Whole buffer from power-down, largest settled error against the input, both ranges, typical | 0.267 | 0.269 / 0.267 | 0.269 | ≤ 5 | mV | extracted core |  |
+| function | Whole buffer from power-down, largest settled error against the input, both ranges | 0.211 | 0.269 / 0.267 | 0.394 | ≤ 5 | mV | extracted core |  |
+| model_settling | Model against transistors, 1% settling time, worse of both step directions | 2.79 | 8.59 | 9.06 | ≤ 15 | % | model against extracted core |  |
+| noise_10k | Input-referred noise at 10 kHz, from .noise | 41.4 | 45.8 | 52.0 | ≤ 60 | nV/rtHz | extracted core | stretch |
+| offset_sigma | Untrimmed input offset, sigma of 30 mismatch samples | 1.78 | 1.78 | 1.78 | ≤ 2 | mV | extracted core | tt, sigma of 30 samples, stretch |
+| out_headroom_p | Room under the PMOS class-AB stack (vdd less the source-gate voltages of MP and the floating PMOS) | 0.215 | 0.707 / 0.707 | 1.24 | ≥ 0.15 | V | extracted core | project row |
+| out_headroom_n | Room over the NMOS class-AB stack (vdd less the gate-source voltages of MN and the floating NMOS) | 0.300 | 0.576 / 0.576 | 0.872 | ≥ 0.15 | V | extracted core | project row |
+| out_gate_gap | gp above gn at the quiescent point | 0.348 | 0.727 / 0.723 | 1.13 | ≥ 0.15 | V | extracted core | project row |
+| out_quiescent_p | MP quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 44.8 | 59.7 / 123 | 143 | ≥ 30, ≤ 400 | uA | extracted core | project row |
+| out_quiescent_n | MN quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 40.4 | 54.3 / 111 | 143 | ≥ 30, ≤ 400 | uA | extracted core | project row |
+| ra_value | Ra's channel resistance from a replica at vra with 1 mV across it, inside the span where the macromodel keeps the inner loop damped | 45.0 | 51.0 | 68.6 | ≥ 30, ≤ 90 | kOhm | extracted core | project row |
+| loop_break | Gain against fb and against the source agree at 0.1 Hz, where the 1 TH and 1 F break is transparent | 2.62e-05 | 2.62e-05 | 2.62e-05 | ≤ 0.1 | dB | extracted core | tt range_1n=0, project row |
+| out_quiescent_p_mismatch | MP quiescent current in each of 30 mismatch samples | 38.2 | – | 143 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| out_quiescent_n_mismatch | MN quiescent current in each of 30 mismatch samples | 33.7 | – | 143 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| pm_500p_mismatch | Phase margin, 500 pF range, in each of 30 mismatch samples | 62.4 | – | 74.9 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| pm_1n_mismatch | Phase margin, 1 nF range, in each of 30 mismatch samples | 66.9 | – | 77.7 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| range_change_active | Settled error against the input 10 us after each edge of the range pin, changed while active, 500 pF line | 0.201 | 0.256 | 0.377 | ≤ 5 | mV | extracted core | project row |
+| model_ugb_500p | Unity-gain bandwidth into 500 pF from the model, at the loop bench's 0.9 V | 1.26 | 1.54 | 1.86 | ≥ 1 | MHz | model | project row |
+| stable_500p_mismatch | Output ripple after each settle step, 500 pF, in each of 30 mismatch samples | 2e-08 | – | 0.000304 | ≤ 0.5 | mV | extracted core | 30 samples at each of 2 corners and ranges, project row |
+
+Peak supply current after the power-down pin falls, 1 nF range and load, line from 0 V (wake bench, extracted core):
+
+| Corner | Peak (mA) |
+|---|---|
+| tt | 5.83 |
+| ss_cold | 4.94 |
+| ss_hot | 4.40 |
+| ff_cold | 7.14 |
+| ff_hot | 5.74 |
+| ss_cold_lowrc | 5.20 |
+| ff_hot_lowv | 5.20 |
+| ff_cold_highrc | 6.34 |
+
+Range pin changed while active, 500 pF line, input at 0.9 V: the output's largest excursion from the input after each edge, and its mean error over the last microsecond before the next (range bench, extracted core):
+
+| Corner | 0 to 1: high, low (mV) | settled (mV) | 1 to 0: high, low (mV) | settled (mV) |
+|---|---|---|---|---|
+| tt | 5.43, -7.81 | -0.254 | 5.57, -4.80 | -0.256 |
+| ss_cold | 7.14, -14.9 | -0.199 | 7.74, -4.32 | -0.202 |
+| ss_hot | 4.77, -8.86 | -0.372 | 7.02, -5.08 | -0.377 |
+| ff_cold | 5.57, -6.57 | -0.200 | 4.92, -4.94 | -0.201 |
+| ff_hot | 3.74, -3.75 | -0.224 | 5.74, -5.12 | -0.227 |
+| ss_cold_lowrc | 8.22, -14.7 | -0.199 | 7.74, -5.29 | -0.202 |
+| ff_hot_lowv | 3.99, -4.02 | -0.202 | 5.30, -4.78 | -0.205 |
+| ff_cold_highrc | 5.06, -6.71 | -0.200 | 5.02, -4.29 | -0.201 |
+
+The model against the transistors, 500 pF range (model bench; loop figures at 0.9 V, the model's settling from its own large-signal step, the transistors' from the settle bench's step on the extracted core):
+
+| Corner | UGB (MHz) model, transistors | PM (deg) model, transistors | Up (us) model, transistors | Down (us) model, transistors | Error (%) |
+|---|---|---|---|---|---|
+| tt | 1.54, 1.54 | 82.8, 82.1 | 1.40, 1.39 | 1.41, 1.30 | 8.59 |
+| ss_cold | 1.41, 1.42 | 80.8, 80.2 | 1.65, 1.65 | 1.66, 1.56 | 6.47 |
+| ss_hot | 1.26, 1.27 | 83.2, 82.6 | 1.70, 1.66 | 1.62, 1.50 | 7.94 |
+| ff_cold | 1.86, 1.87 | 82.5, 81.6 | 1.22, 1.17 | 1.22, 1.28 | 4.43 |
+| ff_hot | 1.55, 1.55 | 77.7, 76.7 | 1.41, 1.39 | 1.41, 1.33 | 5.97 |
+| ss_cold_lowrc | 1.84, 1.84 | 69.5, 68.7 | 1.35, 1.26 | 1.34, 1.27 | 6.66 |
+| ff_hot_lowv | 1.52, 1.52 | 72.3, 71.3 | 1.49, 1.46 | 1.50, 1.46 | 2.79 |
+| ff_cold_highrc | 1.42, 1.42 | 89.8, 89.2 | 1.53, 1.51 | 1.53, 1.41 | 9.06 |
 <!-- characteristics: end -->
 
 ## Typical curves
@@ -84,11 +161,11 @@ Untrimmed input offset over 30 mismatch samples at tt:
 
 ## Power-down and wake-up
 
-With pd high, the bias switches off every mirror, the core clamps v1, d, gp and gn so that neither output device conducts, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and the output slews from wherever the line was left. The wake bench starts the line at 0 V, which is the longest slew that you can meet. The supply current peaks while the output charges the line, as the table in the characteristics section shows, and it falls back to the active current once the output has settled.
+With pd high, the bias switches off every mirror, the core clamps v1, d, gp and gn so that neither output device conducts, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and the output slews from wherever the line was left. The wake bench starts the line at 0 V, which is the longest slew that you can meet. The supply current peaks at 4.4 mA to 7.1 mA over the corners while the output charges the line, as the table in the characteristics section shows, and it falls back to the active current once the output has settled.
 
 ## Changing range while active
 
-The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by a few millivolts and is back at its settled error well before the next edge, 10 us later. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps only 54.9 deg to 59.2 deg of margin over the locked corners (the load sweep), and no row of the specification covers it.
+The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by up to 15 mV (at the slow, cold corners) and is back at its settled error well before the next edge, 10 us later, which the project row range_change_active holds under 5 mV. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps only 54.9 deg to 59.2 deg of margin over the locked corners (the load sweep), and no row of the specification covers it.
 
 ## The model
 
