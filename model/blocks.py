@@ -259,21 +259,35 @@ def measure_drive(directory, header, netlist, range_1n, start, final, v1_rest):
     return drive["i(vhold)"], drive["i(vline)"]
 
 
-def settle_deck(header, netlist):
-    """The settle bench as it stands, on the netlists that signoff supplies."""
-    path = os.path.join(ROOT, "benches", "settle.sp")
-    with open(path) as handle:
-        lines = handle.read().split("\n")
+def bench_deck(name, header, netlist, changes=None, range_1n=None):
+    """A bench as it stands, on the netlists that signoff supplies, with whole element
+    lines replaced as changes says, and range_1n set as signoff would set it."""
+    path = os.path.join(ROOT, "benches", name + ".sp")
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error.strerror}") from None
+
+    # Swap the bias and core includes for the corner's netlists
     cells = ("osalume_bias.spice", "osalume_core.spice")
     kept = [line for line in lines
             if not (line.lower().startswith(".include") and line.rstrip().endswith(cells))]
     if len(lines) - len(kept) != len(cells):
         raise BlockError(f"{path} does not include the bias and the core once each")
-    kept.insert(1, f".include {os.path.abspath(header)}\n.include {os.path.abspath(netlist)}")
+    parameter = "" if range_1n is None else f".param range_1n={range_1n}\n"
+    kept.insert(1, f".include {os.path.abspath(header)}\n{parameter}.include {os.path.abspath(netlist)}")
+
+    # Replace the changed elements
+    for element, text in (changes or {}).items():
+        places = [k for k, line in enumerate(kept) if line.split()[:1] == [element]]
+        if len(places) != 1:
+            raise BlockError(f"{path} has {len(places)} lines for {element}, not one")
+        kept[places[0]] = text
     return "\n".join(kept).replace("$ROOT", ROOT)
 
 
 def run_settle(directory, header, netlist):
     os.makedirs(directory, exist_ok=True)
-    run_deck(directory, "settle", settle_deck(header, netlist))
+    run_deck(directory, "settle", bench_deck("settle", header, netlist))
     return os.path.join(directory, "settle.txt")

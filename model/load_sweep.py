@@ -54,6 +54,16 @@ LIMITS = (
     Limit(0, 500e-12, "down_us", None, 3.0),
 )
 
+# spot-check tables, with their figures and columns
+SPOT_TABLES = (
+    ("Loop", ("ugb_mhz", "pm_deg"),
+     ["UGB model (MHz)", "UGB transistors (MHz)", "Error (%)",
+      "PM model (deg)", "PM transistors (deg)", "Error (%)"]),
+    ("Settling", ("up_us", "down_us"),
+     ["Up model (us)", "Up transistors (us)", "Error (%)",
+      "Down model (us)", "Down transistors (us)", "Error (%)"]),
+)
+
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:purple",
           "ff_cold": "tab:orange", "ff_hot": "tab:red"}
 STYLES = {0: ("-", "o"), 1: ("--", "s")}
@@ -154,43 +164,15 @@ def settling_check(model, transistors, transistors_unsettled):
 
 
 # decks
-def bench_deck(name, header, netlist, range_1n, changes):
-    """A bench as it stands on the netlists that signoff supplies, with some elements
-    replaced. range_1n is set as signoff would set it."""
-    path = os.path.join(ROOT, "benches", name + ".sp")
-    try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise blocks.BlockError(f"cannot read {path}: {error.strerror}") from None
-
-    # Swap the bias and core includes for the corner's netlists
-    cells = ("osalume_bias.spice", "osalume_core.spice")
-    kept = [line for line in lines
-            if not (line.lower().startswith(".include") and line.rstrip().endswith(cells))]
-    if len(lines) - len(kept) != len(cells):
-        raise blocks.BlockError(f"{path} does not include the bias and the core once each")
-    kept.insert(1, f".include {os.path.abspath(header)}\n.param range_1n={range_1n}\n"
-                   f".include {os.path.abspath(netlist)}")
-
-    # Replace the changed elements
-    for element, text in changes.items():
-        places = [k for k, line in enumerate(kept) if line.split()[:1] == [element]]
-        if len(places) != 1:
-            raise blocks.BlockError(f"{path} has {len(places)} lines for {element}, not one")
-        kept[places[0]] = text
-    return "\n".join(kept).replace("$ROOT", ROOT)
-
-
 def loop_deck(header, netlist, range_1n, load):
-    return bench_deck("loop", header, netlist, range_1n, {"cline": f"cline out 0 {load:.6g}"})
+    return blocks.bench_deck("loop", header, netlist, {"cline": f"cline out 0 {load:.6g}"}, range_1n)
 
 
 def settle_deck(header, netlist, range_1n, load):
     changes = {"cline": f"cline out 0 {load:.6g}"}
     if range_1n:
         changes["vrange"] = "vrange rangesrc 0 {vdd}"
-    return bench_deck("settle", header, netlist, range_1n, changes)
+    return blocks.bench_deck("settle", header, netlist, changes, range_1n)
 
 
 # runs
@@ -496,23 +478,14 @@ def write_record(sweep, path, command):
     text.append("Errors are the model's figure less the transistors', in percent of the transistors'.")
     text.append("")
     mismatches = []
-    for range_1n in RANGES:
-        rows, _ = spot_rows(sweep, range_1n, ("ugb_mhz", "pm_deg"))
-        text += [f"### Loop, {RANGE_NAMES[range_1n]}", ""]
-        text.append(markdown_table(
-            ["Corner", "Load", "UGB model (MHz)", "UGB transistors (MHz)", "Error (%)",
-             "PM model (deg)", "PM transistors (deg)", "Error (%)", "Flags"], rows))
-        failures += [f"{row[0]}, {RANGE_NAMES[range_1n]}, {row[1]}: {flag[6:]}"
-                     for row in rows for flag in row[-1].split("; ") if flag.startswith("FAIL")]
-    for range_1n in RANGES:
-        rows, found = spot_rows(sweep, range_1n, ("up_us", "down_us"))
-        mismatches += found
-        text += [f"### Settling, {RANGE_NAMES[range_1n]}", ""]
-        text.append(markdown_table(
-            ["Corner", "Load", "Up model (us)", "Up transistors (us)", "Error (%)",
-             "Down model (us)", "Down transistors (us)", "Error (%)", "Flags"], rows))
-        failures += [f"{row[0]}, {RANGE_NAMES[range_1n]}, {row[1]}: {flag[6:]}"
-                     for row in rows for flag in row[-1].split("; ") if flag.startswith("FAIL: transistors'")]
+    for kind, figures, names in SPOT_TABLES:
+        for range_1n in RANGES:
+            rows, found = spot_rows(sweep, range_1n, figures)
+            mismatches += found
+            text += [f"### {kind}, {RANGE_NAMES[range_1n]}", ""]
+            text.append(markdown_table(["Corner", "Load"] + names + ["Flags"], rows))
+            failures += [f"{row[0]}, {RANGE_NAMES[range_1n]}, {row[1]}: {flag[6:]}"
+                         for row in rows for flag in row[-1].split("; ") if flag.startswith("FAIL: transistors'")]
 
     # Sum up ahead of the tables
     summary = ["## Summary", ""]

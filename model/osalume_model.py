@@ -1,5 +1,6 @@
 # Osalume buffer model: poles, zeros and slewing
 
+import dataclasses
 import math
 
 import control
@@ -55,6 +56,7 @@ class ModelError(Exception):
     pass
 
 
+@dataclasses.dataclass(eq=False)
 class Model:
     """The linearised buffer at one operating point, with its large-signal limits.
 
@@ -67,34 +69,37 @@ class Model:
     step; line_up and line_down the largest that the output pushes into the line.
     """
 
-    def __init__(self, nodes, params, b_inp, b_fb, line, coupling_g=None, coupling_c=None,
-                 i_up=math.inf, i_down=math.inf, line_up=math.inf, line_down=math.inf):
-        self.nodes = tuple(nodes)
+    nodes: tuple
+    params: dict
+    b_inp: np.ndarray
+    b_fb: np.ndarray
+    line: float
+    coupling_g: np.ndarray = None
+    coupling_c: np.ndarray = None
+    i_up: float = math.inf
+    i_down: float = math.inf
+    line_up: float = math.inf
+    line_down: float = math.inf
+
+    def __post_init__(self):
+        self.nodes = tuple(self.nodes)
         self.index = {name: k for k, name in enumerate(self.nodes)}
-        self.params = dict(params)
-        self.b_inp = np.asarray(b_inp, dtype=float)
-        self.b_fb = np.asarray(b_fb, dtype=float)
-        self.line = line
+        self.params = dict(self.params)
+        self.b_inp = np.asarray(self.b_inp, dtype=float)
+        self.b_fb = np.asarray(self.b_fb, dtype=float)
         size = len(self.nodes)
-        self.coupling_g = np.zeros((size, size)) if coupling_g is None else np.asarray(coupling_g)
-        self.coupling_c = np.zeros((size, size)) if coupling_c is None else np.asarray(coupling_c)
-        self.i_up = i_up
-        self.i_down = i_down
-        self.line_up = line_up
-        self.line_down = line_down
-        self.reflected = 0
+        for name in ("coupling_g", "coupling_c"):
+            value = getattr(self, name)
+            value = np.zeros((size, size)) if value is None else np.asarray(value, dtype=float)
+            if value.shape != (size, size):
+                raise ModelError(f"{name} is {value.shape[0]} by {value.shape[1]}, not {size} by {size}")
+            setattr(self, name, value)
 
     def copy(self, **changes):
-        fields = dict(nodes=self.nodes, params=self.params, b_inp=self.b_inp, b_fb=self.b_fb,
-                      line=self.line, coupling_g=self.coupling_g, coupling_c=self.coupling_c,
-                      i_up=self.i_up, i_down=self.i_down, line_up=self.line_up,
-                      line_down=self.line_down)
-        fields.update(changes)
-        return Model(**fields)
+        return dataclasses.replace(self, **changes)
 
     # nodal matrices
     def matrices(self):
-        size = len(self.nodes)
         g = self.coupling_g.copy()
         c = self.coupling_c.copy()
         for name, (out, control_node, _) in TRANSCONDUCTANCES.items():
@@ -113,8 +118,6 @@ class Model:
                 c[self.index[a], self.index[b]] -= value
                 c[self.index[b], self.index[a]] -= value
         c[self.index["out"], self.index["out"]] += self.line
-        if size != g.shape[0]:
-            raise ModelError("the coupling matrices do not match the node list")
         return g, c
 
     def dynamics(self):
@@ -129,13 +132,22 @@ class Model:
         except np.linalg.LinAlgError:
             raise ModelError("the capacitance matrix is singular, so a node has no capacitance") from None
         a = -c_inverse @ g
-        values, vectors = np.linalg.eig(a)
-        reflected = (np.abs(values) > 2 * math.pi * BAND_HZ) & (values.real > 0)
-        self.reflected = int(np.count_nonzero(reflected))
-        if self.reflected:
+        values, vectors, reflected = self.fast_unstable_modes(a)
+        if np.any(reflected):
             values = np.where(reflected, -values.real + 1j * values.imag, values)
             a = (vectors @ np.diag(values) @ np.linalg.inv(vectors)).real
         return a, c_inverse
+
+    @staticmethod
+    def fast_unstable_modes(a):
+        values, vectors = np.linalg.eig(a)
+        return values, vectors, (np.abs(values) > 2 * math.pi * BAND_HZ) & (values.real > 0)
+
+    @property
+    def reflected(self):
+        """How many modes dynamics() reflects."""
+        g, c = self.matrices()
+        return int(np.count_nonzero(self.fast_unstable_modes(-np.linalg.solve(c, g))[2]))
 
     def state_space(self):
         """Open loop from fb to out, with inp held."""

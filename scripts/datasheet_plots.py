@@ -64,11 +64,12 @@ class Values:
             row, where, value = (record[column] for column in columns)
             self.lines.append((number, row, where.strip(), value))
 
-    def figures(self, row):
-        """Return (where, value) for each corner of a row, mismatch samples left out."""
+    def figures(self, row, samples=False):
+        """Return (where, value) for each corner of a row, mismatch samples left out
+        unless samples is true."""
         found = []
         for number, name, where, text in self.lines:
-            if name != row or SAMPLE.search(where):
+            if name != row or (SAMPLE.search(where) and not samples):
                 continue
             try:
                 value = float(text)

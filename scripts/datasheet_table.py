@@ -1,22 +1,22 @@
 # Datasheet tables from a sign-off run
 
 import argparse
-import csv
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
+import blocks  # noqa: E402
+from datasheet_plots import SAMPLE, PlotError, Values  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
 
 BEGIN = "<!-- characteristics: written by scripts/datasheet_table.py -->"
 END = "<!-- characteristics: end -->"
-SAMPLE = re.compile(r"\bsample \d+$")
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 TYPICAL = "tt"
 WAKE_EDGE = 2e-6
 LOCKED = "signoff/osalume.limits.toml"
@@ -44,24 +44,6 @@ def load_toml(root):
     if not rows or not corners:
         raise TableError("no [[spec]] row or no corner was found")
     return rows, corners
-
-
-def load_values(path):
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error.strerror}") from None
-    values = {}
-    for number, record in enumerate(records, start=2):
-        if None in record or any(record.get(key) is None for key in ("row", "where", "value")):
-            raise TableError(f"{path} line {number} is garbled")
-        try:
-            value = float(record["value"])
-        except ValueError:
-            raise TableError(f"{path} line {number} holds {record['value']!r}, not a number") from None
-        values.setdefault(record["row"], []).append((record["where"], value))
-    return values
 
 
 def number(value):
@@ -109,9 +91,7 @@ def characteristics(rows, values):
     lines = ["| Row | Figure | Min | Typ | Max | Limit | Unit | From | Note |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        found = values.get(row["name"])
-        if not found:
-            raise TableError(f"the sign-off run has no figure for row {row['name']}")
+        found = values.figures(row["name"], samples=True)
         least, typical, greatest, note = summarise(row, found)
         if row.get("stretch"):
             note = ", ".join(part for part in (note, "stretch") if part)
@@ -124,19 +104,11 @@ def characteristics(rows, values):
 
 def printed(path, names):
     try:
-        text = path.read_text()
+        return blocks.read_printed(path.read_text(), names, path)
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror}") from None
-    found = dict(PRINTED.findall(text))
-    result = {}
-    for name in names:
-        if name not in found:
-            raise TableError(f"{path} prints no {name}")
-        try:
-            result[name] = float(found[name])
-        except ValueError:
-            raise TableError(f"{path} prints {found[name]!r} for {name}") from None
-    return result
+    except blocks.BlockError as error:
+        raise TableError(str(error)) from None
 
 
 def corners_of(folder, order):
@@ -175,7 +147,7 @@ def model_figures(spec, order):
 
 
 def transistor_figure(values, row, corner):
-    found = [value for where, value in values.get(row, []) if where == f"{corner} range_1n=0"]
+    found = [value for where, value in values.figures(row) if where == f"{corner} range_1n=0"]
     if len(found) != 1:
         raise TableError(f"the sign-off run has no single figure for row {row} at {corner}")
     return found[0]
@@ -231,14 +203,14 @@ def main(argv=None):
 
     try:
         rows, order = load_toml(ROOT)
-        values = load_values(args.spec / "values.csv")
+        values = Values(args.spec / "values.csv")
         lines = [f"Figures from {args.run}.", ""]
         lines += characteristics(rows, values)
         print(f"datasheet: {len(rows)} rows")
         lines += [""] + other_tables(args.spec, values, order)
         print("datasheet: wake, range and model tables")
         text = replace_between(args.datasheet.read_text(), lines, args.datasheet)
-    except (TableError, OSError) as error:
+    except (TableError, PlotError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     args.datasheet.write_text(text)

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import datasheet_table  # noqa: E402
+from datasheet_plots import PlotError, Values  # noqa: E402
 from datasheet_table import TableError  # noqa: E402
 
 ROW = {"name": "ugb_500p", "figure": "loop.ugb_mhz", "min": 1, "unit": "MHz",
@@ -28,24 +29,26 @@ def test_samples_give_least_and_greatest():
     assert datasheet_table.summarise(row, found)[:3] == ("1.40", "–", "1.70")
 
 
-def test_row_without_figure_fails():
-    with pytest.raises(TableError, match="no figure for row ugb_500p"):
-        datasheet_table.characteristics([ROW], {})
+def test_row_without_figure_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npm_500p,tt range_1n=0,82.1,deg,schematic\n")
+    with pytest.raises(PlotError, match="no row ugb_500p"):
+        datasheet_table.characteristics([ROW], Values(path))
 
 
 def test_garbled_values_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nugb_500p,tt range_1n=0,1.5x,MHz,schematic\n")
-    with pytest.raises(TableError, match="line 2"):
-        datasheet_table.load_values(path)
+    with pytest.raises(PlotError, match="line 2"):
+        datasheet_table.characteristics([ROW], Values(path))
     path.write_text("row,where,value,unit,netlist\nugb_500p,tt range_1n=0\n")
-    with pytest.raises(TableError, match="garbled"):
-        datasheet_table.load_values(path)
+    with pytest.raises(PlotError, match="line 2 has 2 fields"):
+        Values(path)
 
 
 def test_missing_values_fail(tmp_path):
-    with pytest.raises(TableError, match="cannot read"):
-        datasheet_table.load_values(tmp_path / "values.csv")
+    with pytest.raises(PlotError, match="cannot read"):
+        Values(tmp_path / "values.csv")
 
 
 def test_markers_must_stand_once_in_order():
@@ -62,5 +65,5 @@ def test_printed_figure_missing_fails(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("rise_high_mv = 5.4\n")
     assert datasheet_table.printed(path, ["rise_high_mv"]) == {"rise_high_mv": 5.4}
-    with pytest.raises(TableError, match="prints no fall_high_mv"):
+    with pytest.raises(TableError, match="prints no value for fall_high_mv"):
         datasheet_table.printed(path, ["fall_high_mv"])
