@@ -6,7 +6,7 @@ MAIN_BENCHES := loop settle wake pd inrange noise oppoint buffer
 PYTHON ?= python3
 GDS := build/gds/osalume_core.gds
 
-.PHONY: main test setup gds unit signoff signoff-core offset-record noise-breakdown sizing load-sweep datasheet clean
+.PHONY: main test setup gds unit signoff signoff-core offset-record noise-breakdown sizing load-sweep trim-sweep datasheet clean
 
 # main benches at the typical corner, on the extracted core, one table
 main: setup gds
@@ -51,6 +51,12 @@ load-sweep: PLOT := doc/plots/load_sweep.png
 load-sweep: setup gds
 	signoff sim $(CONFIG) model | grep -v '^row'
 	$(PYTHON) model/load_sweep.py $(RUNS_DIR) $(WORK_DIR) $(RECORD) $(PLOT)
+
+# trim DAC at every code at three corners, on the extracted core, with DNL and INL
+trim-sweep: setup gds
+	signoff sim -D trim_deck=trimsweep $(CONFIG) trim --corner tt,ff_cold,ss_hot --samples 0 > build/trim_sweep.log
+	$(PYTHON) scripts/trim_sweep.py build/signoff/osalume.sim.trim/spec/trim doc/trim-sweep.md doc/plots/trim_sweep.png \
+		--corners tt ff_cold ss_hot --run 'extracted core with the bias as schematic (`make trim-sweep`)'
 
 # datasheet tables and curves from the sign-off run left in build/; RUN names that run
 RUN ?= the last sign-off run of signoff/osalume.toml left in build/signoff/osalume

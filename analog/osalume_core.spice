@@ -1,9 +1,9 @@
 * Osalume core
 
-.subckt osalume_core vdd vss inp fb out range nb nc pb pc vra en pdbuf
+.subckt osalume_core vdd vss inp fb out range nb nc pb pc vra en pdbuf trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 decide azero cmp
 
 * gain stages and feedforward stages
-x1 vdd vss inp fb v1 d nb pb pc nc pdbuf osalume_stage1
+x1 vdd vss inp fbg v1 d nb pb pc nc pdbuf fold1 fold2 osalume_stage1
 x2 vdd vss v1 v2 en osalume_stage2
 x3 vdd vss v2 gp vra r_en r_enb osalume_stage3
 xf1 vdd vss d gn nb r_en osalume_ff1
@@ -18,6 +18,11 @@ xcm1 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm2 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm3 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm4 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* offset trim: DAC on the folding nodes, the fb gate's switches, the comparator on out
+xt vdd vss nb en pdbuf fold1 fold2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 osalume_trim_dac
+xs vdd vss fb inp fbg decide osalume_calsw
+xk vdd vss out azero decide en cmp osalume_cmp
 
 * range decode, 1 nF fingers only while active
 xnd1 r_enb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,6 @@
 * Osalume stage 1 folded cascode
 
-.subckt osalume_stage1 vdd vss inp fb v1 d nb pb pc nc pdbuf
+.subckt osalume_stage1 vdd vss inp fb v1 d nb pb pc nc pdbuf fold1 fold2
 
 * input pair, lvt so that inp reaches 0.8 V at ss_cold; 48 um2 each for offset
 xm1 fold1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -9,10 +9,11 @@ xm2 fold2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48
 * tail, three nb units (6 uA), unstacked for headroom at inp 0.8 V
 xmt tail nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* folding sources, the aspect of three pb units, 4 um long for matching; at their low
-* drain voltage they carry 4.4 uA at tt, 2.9 uA for the pair and 1.5 uA for the cascode branch
-xmf1 fold1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmf2 fold2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* folding sources, 4 um long for matching; at their low drain voltage they carry 4.0 uA
+* at tt, and the trim DAC adds 0.4 uA at mid-scale, so that 2.9 uA go to the pair
+* and 1.5 uA to the cascode branch as before the trim
+xmf1 fold1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.9 l=4 ad=3.161 as=3.161 pd=22.38 ps=22.38
+xmf2 fold2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.9 l=4 ad=3.161 as=3.161 pd=22.38 ps=22.38
 
 * PMOS cascodes
 xmc1 v1 pc fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -19,7 +19,8 @@ rin insrc inp 1k
 cline out 0 {500p*(1+range_1n)}
 .ic v(out)=0
 
-xdut vdd 0 inp out out ibias pd range osalume
+* trim at code 128, decide and azero low
+xdut vdd 0 inp out out ibias pd range vdd 0 0 0 0 0 0 0 0 0 cmp osalume
 
 .control
 set num_threads=1

@@ -25,7 +25,8 @@ vdrive drive 0 dc 0 ac 1
 * line
 cline out 0 {500p*(1+range_1n)}
 
-xdut vdd 0 inp fb out ibias pd range osalume
+* trim at code 128, decide and azero low
+xdut vdd 0 inp fb out ibias pd range vdd 0 0 0 0 0 0 0 0 0 cmp osalume
 
 .control
 set num_threads=1

@@ -17,7 +17,8 @@ rin insrc inp 1k
 
 cline out 0 {500p*(1+range_1n)}
 
-xdut vdd 0 inp out out ibias pd range osalume
+* trim at code 128, decide and azero low
+xdut vdd 0 inp out out ibias pd range vdd 0 0 0 0 0 0 0 0 0 cmp osalume
 
 * Replicas of the output's source switches and of Ra, outside the core. Each is
 * given its twin's gate and drain voltages, read from the core's nets after a first

@@ -18,7 +18,8 @@ rin insrc inp 1k
 * line held at 0 V, then at 1.3 V from 10 us
 vline out 0 pwl(0 0 10u 0 10.1u 1.3)
 
-xdut vdd 0 inp out out ibias pd range osalume
+* trim at code 128, decide and azero low
+xdut vdd 0 inp out out ibias pd range vdd 0 0 0 0 0 0 0 0 0 cmp osalume
 
 .control
 set num_threads=1

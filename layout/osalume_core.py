@@ -334,6 +334,7 @@ DROP_PITCH = 0.8     # drops of one device
 DROP_WIDTH = {"met2": 0.3, "met4": 0.4}
 PAD_HALF = 0.39      # half the height of a via pad on met3, grown for its minimum area
 JOIN_PADS = 1.2      # via pads on one track nearer than this are joined
+TRACK_GAP = 3.0      # between the drops of two nets that share a track
 
 
 def read_spice(path, subckts=None):
@@ -395,10 +396,34 @@ def split(name, units):
 PAIR_A, PAIR_B = split("x1.xm1", 4), split("x1.xm2", 4)
 DUMMY_PAIR = ("dummy", "nfet_01v8_lvt", 6, 2)
 
+# trim DAC: the upper units interdigitated between their two diode units, the lower
+# units between their eight, then the switches, inverters and reference mirrors
+UPPER_UNITS = [("xt.xd0", 1)] + [("xt.xb%d_%d" % (bit, k), 1) for bit, k in (
+    (7, 0), (6, 0), (7, 1), (5, 0), (7, 2), (6, 1), (7, 3), (4, 0),
+    (7, 4), (6, 2), (7, 5), (5, 1), (7, 6), (6, 3), (7, 7))] + [("xt.xd1", 1)]
+LOWER_UNITS = [("xt.x%s" % name, 1) for name in (
+    "e0", "b3_0", "e1", "b2_0", "e2", "b3_1", "e3", "b1_0", "e4", "b3_2", "e5", "b2_1",
+    "e6", "b3_3", "e7", "b0_0", "b0_1", "t_0", "t_1")]
+TRIM_P = ["xt.xpr%d" % k for k in range(8)] + ["xt.xq", "xt.xcpr", "xt.xcdg", "xt.xcdl"] + \
+    ["xt.xi%dp" % bit for bit in range(7, -1, -1)] + \
+    [name for name, _ in LOWER_UNITS + UPPER_UNITS] + \
+    ["xt.xw%d%s" % (bit, side) for bit in range(7, -1, -1) for side in "ab"]
+TRIM_N = ["xt.xr"] + ["xt.xnr%d" % k for k in range(10)] + ["xt.xs0", "xt.xs1", "xt.xs2", "xt.xcnr"] + \
+    ["xt.xi%dn" % bit for bit in range(7, -1, -1)]
+
+# the folding source that stage 1's ring is placed under
+STAGE1_UNDER = "x1.xmf1"
+
+# comparator, at the far end from stage 1
+COMPARATOR_N = ["xk.xstub"]
+COMPARATOR_P = []
+
 # stage 1's NMOS inside a p-tap guard ring
 N_STAGE1 = [
     # input pair, common centroid with dummies at the ends
     DUMMY_PAIR, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY_PAIR,
+    # calibration switches on the fb device's gate
+    "xs.xfn", "xs.xin", "xs.xdn",
     split("x1.xmt", 2), split("x1.xmt", 2),
     # cascode mirror: the cascodes interdigitated, the narrow lower pair side by side
     split("x1.xn1", 2), split("x1.xn2", 2), split("x1.xn2", 2), split("x1.xn1", 2),
@@ -414,12 +439,13 @@ N_ROW = [
     # class-AB NMOS side, each stack device beside MN
     "xo.xpi", "xo.xn2", "xo.xn1", "xo.xmn", "xo.xmn2", "xo.xsn", "xo.xsn2",
     "xo.xmnf", "xo.xmnf2", "xo.xgp1", "xo.xgn3", "xo.xgn2", "xo.xcgn", "xo.xcfn",
-]
+] + COMPARATOR_N
 
 # n-well islands, each with its body net
 P_ROW = [
-    ("vdd", [
-        # folding sources interdigitated, then their cascodes
+    # trim DAC with its switches last, the calibration switches, then the folding
+    # sources interdigitated and their cascodes, above the input pair
+    ("vdd", TRIM_P + ["xs.xfp", "xs.xip", "xs.xdp",
         split("x1.xmf1", 2), split("x1.xmf2", 2), split("x1.xmf2", 2), split("x1.xmf1", 2),
         "x1.xmc1", "x1.xmc2",
         "xnd1", "xnd2", "xiv1",
@@ -428,7 +454,7 @@ P_ROW = [
         "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xcgp", "xo.xcfp",
         # stage 2 load beside the stage 3 driver, then Ra next to the MIM arrays
         "x2.xcv2", "x2.xm2", "x3.xm1", "x3.xm2", "x3.xs2",
-        "x3.xpass", "x3.xoff", "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2"]),
+        "x3.xpass", "x3.xoff", "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2"] + COMPARATOR_P),
     # floating PMOS in their own wells, with the stack device that twins them
     ("xo.s1", ["xo.xp2"]),
     ("gp", ["xo.xmpf"]),
@@ -449,8 +475,9 @@ def fingers(width):
     return count
 
 
-def place_row(cell, entries, devices, x, y, upward, drops):
-    """Draw one row of devices from x; note each terminal's drop (net, x, pin box)."""
+def place_row(cell, entries, devices, x, y, upward, drops, where=None):
+    """Draw one row of devices from x; note each terminal's drop (net, x, pin box),
+    and the left edge of each device's first unit in where."""
     for entry in entries:
         if isinstance(entry, tuple) and entry[0] == "dummy":
             _, model, width, length = entry
@@ -467,6 +494,8 @@ def place_row(cell, entries, devices, x, y, upward, drops):
             pins = device["pins"]
         drain, gate, source = pins[0], pins[1], pins[2]
         drawn = mos(cell, x + 1.0, y, model[0], width, length, fingers(width), "lvt" in model)
+        if where is not None and isinstance(entry, (str, tuple)) and entry[0] != "dummy":
+            where.setdefault(entry if isinstance(entry, str) else entry[0], drawn["box"].left)
 
         # one drop a terminal, spaced along the device, bars lengthened where short
         gate_x = drawn["g"].center().x
@@ -488,6 +517,35 @@ def place_row(cell, entries, devices, x, y, upward, drops):
 
 
 def draw_core(layout):
+    """Draw once to find where the folding sources land, once with a track a net
+    to learn where each net's drops land, then with the nets packed onto shared tracks."""
+    ring_left = draw_cell(db.Layout(), None, None)[3][STAGE1_UNDER]
+    _, drops, mim_nets, _ = draw_cell(db.Layout(), None, ring_left)
+    return draw_cell(layout, pack_tracks(drops, mim_nets), ring_left)[0]
+
+
+def pack_tracks(drops, mim_nets):
+    """Track level of each net: the MIM arrays' nets lowest, one a level, then
+    the rest by their left ends, each on the lowest level that is free by then."""
+    spans = {}
+    for net, at, _, _ in drops:
+        left, right = spans.get(net, (at, at))
+        spans[net] = (min(left, at), max(right, at))
+    levels = {net: k for k, net in enumerate(mim_nets)}
+    ends = []
+    for net in sorted((net for net in spans if net not in levels), key=lambda net: (spans[net][0], net)):
+        left, right = spans[net]
+        free = [k for k, end in enumerate(ends) if end + TRACK_GAP < left]
+        if free:
+            ends[free[0]] = right
+            levels[net] = len(mim_nets) + free[0]
+        else:
+            ends.append(right)
+            levels[net] = len(mim_nets) + len(ends) - 1
+    return levels
+
+
+def draw_cell(layout, levels, ring_left):
     cell = layout.create_cell(CELL)
     subckts = read_netlists()
     devices = flatten(subckts, CELL, subckts[CELL]["ports"])
@@ -504,30 +562,42 @@ def draw_core(layout):
     used |= {"vss", "vdd"} | {body for body, _ in P_ROW} | set(mim_nets)
     nets = sorted(used, key=lambda net: (net not in mim_nets, mim_nets.index(net) if net in mim_nets else 0, net))
 
-    # N row: stage 1 in its ring, the rest on a p-tap strip; only vss taps the substrate
+    # N row: the trim DAC's mirrors, then stage 1 in its ring under the folding
+    # sources, the rest on a p-tap strip; only vss taps the substrate
     n_bottom = 1.5
-    ring_devices = list(place_row(cell, N_STAGE1, devices, 1.0, n_bottom, True, drops))
+    trim_devices = list(place_row(cell, TRIM_N, devices, 1.0, n_bottom, True, drops))
+    trim_right = max(d["box"].right for d in trim_devices)
+    left = max(trim_right + 3.0, ring_left or 0.0)
+    ring_devices = list(place_row(cell, N_STAGE1, devices, left, n_bottom, True, drops))
     inside = bound(d["box"] for d in ring_devices)
     ring = guard_ring(cell, db.DBox(inside.left - 0.5, n_bottom - 0.5, inside.right + 0.5,
                                     inside.top + 0.5))
     drops.append(("vss", ring["box"].left + 1.0, ring["m1"], True))
     start = ring["box"].right + 1.5
-    n_devices = ring_devices + list(place_row(cell, N_ROW, devices, start, n_bottom, True, drops))
+    n_devices = trim_devices + ring_devices + list(place_row(cell, N_ROW, devices, start, n_bottom, True, drops))
     n_top = max(d["box"].top for d in n_devices) + 1.0
     n_right = max(d["box"].right for d in n_devices)
     strip = tap(cell, start, n_bottom - 1.2, "p", n_right - start)
     drops.append(("vss", start + 0.6, strip["m1"], True))
+    strip = tap(cell, 1.0, n_bottom - 1.2, "p", trim_right - 1.0)
+    drops.append(("vss", 1.6, strip["m1"], True))
 
-    # channel of met3 tracks, one a net, those of the MIM arrays lowest
+    # channel of met3 tracks, those of the MIM arrays lowest
+    if levels is None:
+        levels = {net: k for k, net in enumerate(nets)}
+    missing = sorted(set(nets) - set(levels))
+    if missing:
+        raise ValueError("nets without a track: %s" % ", ".join(missing))
     channel = n_top + 3.0
-    track_y = {net: channel + i * TRACK_PITCH for i, net in enumerate(nets)}
-    p_bottom = channel + len(nets) * TRACK_PITCH + 3.0
+    track_y = {net: channel + levels[net] * TRACK_PITCH for net in nets}
+    p_bottom = channel + (max(levels.values()) + 1) * TRACK_PITCH + 3.0
 
     # P row, one n-well island a body net, each with its own tap on top
+    where = {}
     x = 2.0
     for body, entries in P_ROW:
         first = x
-        island = list(place_row(cell, entries, devices, x + 1.2, p_bottom, False, drops))
+        island = list(place_row(cell, entries, devices, x + 1.2, p_bottom, False, drops, where))
         top = max(d["box"].top for d in island)
         right = max(d["box"].right for d in island)
         strip = tap(cell, first, top + 0.6, "n", right - first)
@@ -586,7 +656,7 @@ def draw_core(layout):
     for port in subckts[CELL]["ports"]:
         spots = [at for name, at, _, _ in drops if name == port]
         label(cell, "met3", port, db.DPoint(min(spots), track_y[port]))
-    return cell
+    return cell, drops, mim_nets, where
 
 
 def main():

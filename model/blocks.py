@@ -17,8 +17,8 @@ NODE_NETS = {
     "m": ("x3_m", "x3.m"),
     "m2": ("x3_m2", "x3.m2"),
     "gn": ("gn", "gn"),
-    "fold1": ("x1_fold1", "x1.fold1"),
-    "fold2": ("x1_fold2", "x1.fold2"),
+    "fold1": ("fold1", "fold1"),
+    "fold2": ("fold2", "fold2"),
     "vfp": ("vfp", "vfp"),
     "vfn": ("vfn", "vfn"),
     "vfp2": ("xo_vfp2", "xo.vfp2"),
@@ -77,7 +77,7 @@ rrange rangesrc range 1k
 
 vin insrc 0 dc {level} ac 0
 rin insrc inp 1k
-xdut vdd 0 inp fb out ibias pd range osalume
+xdut vdd 0 inp fb out ibias pd range vdd 0 0 0 0 0 0 0 0 0 cmp osalume
 """
 
 

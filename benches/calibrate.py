@@ -1,0 +1,212 @@
+# Osalume calibration bench
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+
+BITS = 8
+EDGE = 10e-9
+START = 5e-6
+GAP = 50e-9
+SAMPLE = 10e-9
+
+
+class CalibrationError(Exception):
+    pass
+
+
+def bits_of(code):
+    return [(code >> bit) & 1 for bit in range(BITS - 1, -1, -1)]
+
+
+def deck_head(title, header, netlist, level):
+    return f"""* {title}
+
+.include {os.path.abspath(header)}
+.include {os.path.abspath(netlist)}
+.include {ROOT}/analog/osalume.spice
+.include {ROOT}/benches/supply.inc
+
+vrange rangesrc 0 0
+rrange rangesrc range 1k
+vin insrc 0 {level}
+rin insrc inp 1k
+cline out 0 500p
+ccmp cmp 0 20f
+xdut vdd 0 inp out out ibias pd range trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 decide azero cmp osalume
+"""
+
+
+def set_code(high):
+    lines = []
+    for position, bit in enumerate(range(BITS - 1, -1, -1)):
+        weight = 1 << bit
+        lines.append(f"  alter vt{bit} dc = {high}*(floor(const.c/{weight}) - 2*floor(const.c/{2 * weight}))")
+    return lines
+
+
+def search_deck(header, netlist, level):
+    """Closed loop: the search on the offset's sign, then the two end codes. Each
+    trial prints its code and offset."""
+    text = deck_head("Osalume calibration, closed-loop signs", header, netlist, level)
+    text += "vpd pd 0 0\nvaz azero 0 0\nvdec decide 0 0\n"
+    text += "".join(f"vt{bit} trim{bit} 0 0\n" for bit in range(BITS))
+    control = [".control", "set num_threads=1", "op", "let supply = v(vdd)", "setplot const",
+               "let high = op1.supply", "let code = 0", "let bit = 128",
+               "while const.bit >= 1", "  let const.c = const.code + const.bit"]
+    control += set_code("const.high")
+    control += ["  op", "  let trial_code = const.c", "  let trial_mv = (v(out) - v(inp))*1e3",
+                "  print trial_code trial_mv", "  if v(out) > v(inp)", "    let const.code = const.c",
+                "  end", "  let const.bit = const.bit/2", "end",
+                "setplot const", "compose ends values 0 255", "let k = 0", "while const.k < 2",
+                "  let const.c = const.ends[const.k]"]
+    control += set_code("const.high")
+    control += ["  op", "  let trial_code = const.c", "  let trial_mv = (v(out) - v(inp))*1e3",
+                "  print trial_code trial_mv", "  let const.k = const.k + 1", "end", ".endc", ".end", ""]
+    return text + "\n".join(control)
+
+
+def read_trials(log):
+    codes = [int(float(x)) for x in re.findall(r"^trial_code\s*=\s*(\S+)", log, re.M)]
+    offsets = [float(x) for x in re.findall(r"^trial_mv\s*=\s*(\S+)", log, re.M)]
+    if len(codes) != BITS + 2 or len(offsets) != len(codes):
+        raise CalibrationError(f"the closed-loop search printed {len(codes)} codes and {len(offsets)} offsets, "
+                               f"not {BITS + 2} of each")
+    return dict(zip(codes, offsets)), codes
+
+
+def plan(trials, codes):
+    """The trial codes of the transient: the search as the logic runs it, then the
+    two codes that bracket zero (a residual of each sign), then the end codes."""
+    search = codes[:BITS]
+    final = 0
+    for code in search:
+        if trials[code] > 0:
+            final = code
+    below = final + 1 if final < 255 else final
+    return search + [final, below] + codes[BITS:], final, below
+
+
+def pwl(name, points):
+    pairs = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+    return f"{name} pwl({pairs})"
+
+
+def transient_deck(header, netlist, level, high, sequence, settle, window):
+    """Each trial: code and azero at its start, azero falls after the settle time,
+    decide rises a gap later and falls after the window."""
+    period = GAP + settle + GAP + window
+    code_points = {bit: [(0, high * bits_of(sequence[0])[BITS - 1 - bit])] for bit in range(BITS)}
+    azero = [(0, high)]
+    decide = [(0, 0)]
+    samples = []
+    for index, code in enumerate(sequence):
+        begin = START + index * period
+        if index:
+            for bit in range(BITS):
+                level_now = code_points[bit][-1][1]
+                level_next = high * ((code >> bit) & 1)
+                code_points[bit] += [(begin, level_now), (begin + EDGE, level_next)]
+            azero += [(begin, 0), (begin + EDGE, high)]
+        open_at = begin + GAP + settle
+        azero += [(open_at - GAP, high), (open_at - GAP + EDGE, 0)]
+        decide += [(open_at, 0), (open_at + EDGE, high), (open_at + window, high),
+                   (open_at + window + EDGE, 0)]
+        samples.append(open_at + window - SAMPLE)
+    stop = START + len(sequence) * period
+    text = deck_head("Osalume calibration transient", header, netlist, level)
+    text += "vpd pd 0 0\n"
+    for bit in range(BITS):
+        text += pwl(f"vt{bit} t{bit}src 0", code_points[bit]) + f"\nrt{bit} t{bit}src trim{bit} 1k\n"
+    text += pwl("vaz azsrc 0", azero) + "\nraz azsrc azero 1k\n"
+    text += pwl("vdec decsrc 0", decide) + "\nrdec decsrc decide 1k\n"
+    text += f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(inp) v(cmp)
+tran 5n {stop:.9g}
+wrdata calibrate.txt v(out) v(inp) v(cmp)
+.endc
+.end
+"""
+    return text, samples, stop, period
+
+
+def judge(path, samples, sequence, trials, high, begin):
+    t, out, inp, cmp = measure.read_table(path, ["time", "v(out)", "v(inp)", "v(cmp)"])
+    decisions = []
+    for instant in samples:
+        level = float(np.interp(instant, t, cmp))
+        if high * 0.2 < level < high * 0.8:
+            raise CalibrationError(f"cmp sits at {level:.3f} V at {instant * 1e6:.3f} us, not at a logic level")
+        decisions.append(level > high / 2)
+    expected = [trials[code] > 0 for code in sequence]
+    wrong = [index for index, (got, want) in enumerate(zip(decisions, expected)) if got != want]
+    error = measure.window(t, out - inp, begin, t[-1])[1]
+    return decisions, expected, wrong, float(np.abs(error).max())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Calibration decisions read from cmp against the closed-loop sign")
+    parser.add_argument("--inp", type=float, default=0.9, help="input level (V)")
+    parser.add_argument("--settle", type=float, default=3e-6, help="settle time of each trial (s)")
+    parser.add_argument("--window", type=float, default=3e-6, help="decision window (s)")
+    args = parser.parse_args(argv)
+
+    try:
+        header = blocks_environment("SIGNOFF_HEADER")
+        netlist = blocks_environment("SIGNOFF_NETLIST")
+        directory = blocks_environment("SIGNOFF_DIR")
+        high = float(blocks_environment("SIGNOFF_VDD"))
+
+        # Find the closed-loop sign at each trial code
+        print("calibrate: closed-loop search", file=sys.stderr)
+        log = blocks.run_deck(directory, "search", search_deck(header, netlist, args.inp))
+        trials, codes = read_trials(log)
+        sequence, final, below = plan(trials, codes)
+
+        # Drive the trials on the transistors and read cmp
+        print(f"calibrate: transient of {len(sequence)} decisions", file=sys.stderr)
+        text, samples, stop, period = transient_deck(header, netlist, args.inp, high, sequence,
+                                                     args.settle, args.window)
+        blocks.run_deck(directory, "calibrate", text)
+        decisions, expected, wrong, excursion = judge(os.path.join(directory, "calibrate.txt"), samples,
+                                                      sequence, trials, high, START)
+    except (CalibrationError, blocks.BlockError, measure.MeasureError) as error:
+        print(f"calibrate: {error}", file=sys.stderr)
+        return 1
+
+    # Report every decision, then the figures
+    for index, code in enumerate(sequence):
+        mark = "wrong" if index in wrong else "right"
+        print(f"trial {index}: code {code}, closed-loop offset {trials[code]:+.4f} mV, "
+              f"cmp {int(decisions[index])}, {mark}")
+    print(f"wrong_decisions = {len(wrong)}")
+    print(f"search_us = {BITS * period * 1e6:.6g}")
+    print(f"excursion_mv = {excursion * 1e3:.6g}")
+    print(f"code_found = {final}")
+    print(f"left_mv = {abs(trials[final]):.6g}")
+    print(f"residual_plus_mv = {trials[final]:.6g}")
+    print(f"residual_minus_mv = {trials[below]:.6g}")
+    return 0
+
+
+def blocks_environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CalibrationError(f"{name} is not set; run this through signoff")
+    return value
+
+
+if __name__ == "__main__":
+    sys.exit(main())
