@@ -20,7 +20,7 @@ xcm3 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm4 v1 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * offset trim: DAC on the folding nodes, the fb gate's switches, the comparator on out
-xt vdd vss nb en pdbuf fold1 fold2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 osalume_trim_dac
+xt vdd vss nb pc en pdbuf fold1 fold2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 osalume_trim_dac
 xs vdd vss fb inp fbg decide osalume_calsw
 xk vdd vss out azero decide en cmp osalume_cmp
 

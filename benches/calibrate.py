@@ -19,6 +19,10 @@ START = 5e-6
 GAP = 50e-9
 SAMPLE = 10e-9
 
+# azero falls this long after decide rises, so that the comparator's zero takes in the
+# step that the calibration switches' charge gives the output as the loop opens
+OVERLAP = 0.25e-6
+
 
 class CalibrationError(Exception):
     pass
@@ -55,8 +59,8 @@ def set_code(high):
 
 
 def search_deck(header, netlist, level):
-    """Closed loop: the search on the offset's sign, then the two end codes. Each
-    trial prints its code and offset."""
+    """Closed loop: the search on the offset's sign, the codes next to the two that
+    bracket zero, then the two end codes. Each trial prints its code and offset."""
     text = deck_head("Osalume calibration, closed-loop signs", header, netlist, level)
     text += "vpd pd 0 0\nvaz azero 0 0\nvdec decide 0 0\n"
     text += "".join(f"vt{bit} trim{bit} 0 0\n" for bit in range(BITS))
@@ -67,8 +71,11 @@ def search_deck(header, netlist, level):
     control += ["  op", "  let trial_code = const.c", "  let trial_mv = (v(out) - v(inp))*1e3",
                 "  print trial_code trial_mv", "  if v(out) > v(inp)", "    let const.code = const.c",
                 "  end", "  let const.bit = const.bit/2", "end",
-                "setplot const", "compose ends values 0 255", "let k = 0", "while const.k < 2",
-                "  let const.c = const.ends[const.k]"]
+                "setplot const", "let others = vector(4)", "let others[0] = const.code - 1",
+                "let others[1] = const.code + 2", "let others[2] = 0", "let others[3] = 255",
+                "if const.code < 1", "  let others[0] = 0", "end",
+                "if const.code > 253", "  let others[1] = 255", "end",
+                "let k = 0", "while const.k < 4", "  let const.c = const.others[const.k]"]
     control += set_code("const.high")
     control += ["  op", "  let trial_code = const.c", "  let trial_mv = (v(out) - v(inp))*1e3",
                 "  print trial_code trial_mv", "  let const.k = const.k + 1", "end", ".endc", ".end", ""]
@@ -78,32 +85,36 @@ def search_deck(header, netlist, level):
 def read_trials(log):
     codes = [int(float(x)) for x in re.findall(r"^trial_code\s*=\s*(\S+)", log, re.M)]
     offsets = [float(x) for x in re.findall(r"^trial_mv\s*=\s*(\S+)", log, re.M)]
-    if len(codes) != BITS + 2 or len(offsets) != len(codes):
+    if len(codes) != BITS + 4 or len(offsets) != len(codes):
         raise CalibrationError(f"the closed-loop search printed {len(codes)} codes and {len(offsets)} offsets, "
-                               f"not {BITS + 2} of each")
+                               f"not {BITS + 4} of each")
     return dict(zip(codes, offsets)), codes
 
 
 def plan(trials, codes):
-    """The trial codes of the transient: the search as the logic runs it, then the
-    two codes that bracket zero (a residual of each sign), then the end codes."""
+    """The trial codes of the transient: the search as the logic runs it, the two
+    codes that bracket zero, the nearest code on each side that leaves at least half
+    a step, then the end codes."""
     search = codes[:BITS]
     final = 0
     for code in search:
         if trials[code] > 0:
             final = code
-    below = final + 1 if final < 255 else final
-    return search + [final, below] + codes[BITS:], final, below
-
-
+    below = final + 1
+    if final == 0 or below >= 255 or below not in trials or trials[below] >= 0:
+        raise CalibrationError(f"no two codes bracket zero next to code {final}")
+    half_step = (trials[final] - trials[below]) / 2
+    positive = final if trials[final] >= half_step else final - 1
+    negative = below if -trials[below] >= half_step else below + 1
+    return search + [final, below, positive, negative] + codes[-2:], final, below
 def pwl(name, points):
     pairs = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
     return f"{name} pwl({pairs})"
 
 
 def transient_deck(header, netlist, level, high, sequence, settle, window):
-    """Each trial: code and azero at its start, azero falls after the settle time,
-    decide rises a gap later and falls after the window."""
+    """Each trial: code and azero at its start, decide rises after a gap and the
+    settle time and falls after the window, and azero falls just after decide rises."""
     period = GAP + settle + GAP + window
     code_points = {bit: [(0, high * bits_of(sequence[0])[BITS - 1 - bit])] for bit in range(BITS)}
     azero = [(0, high)]
@@ -118,7 +129,7 @@ def transient_deck(header, netlist, level, high, sequence, settle, window):
                 code_points[bit] += [(begin, level_now), (begin + EDGE, level_next)]
             azero += [(begin, 0), (begin + EDGE, high)]
         open_at = begin + GAP + settle
-        azero += [(open_at - GAP, high), (open_at - GAP + EDGE, 0)]
+        azero += [(open_at + OVERLAP, high), (open_at + OVERLAP + EDGE, 0)]
         decide += [(open_at, 0), (open_at + EDGE, high), (open_at + window, high),
                    (open_at + window + EDGE, 0)]
         samples.append(open_at + window - SAMPLE)
@@ -142,7 +153,10 @@ wrdata calibrate.txt v(out) v(inp) v(cmp)
     return text, samples, stop, period
 
 
-def judge(path, samples, sequence, trials, high, begin):
+def judge(path, samples, left, half_step, high, begin):
+    """Each decision against the sign of its residual. A decision must be right
+    where the residual is half a step or more; a miss inside half a step is listed
+    apart."""
     t, out, inp, cmp = measure.read_table(path, ["time", "v(out)", "v(inp)", "v(cmp)"])
     decisions = []
     for instant in samples:
@@ -150,10 +164,12 @@ def judge(path, samples, sequence, trials, high, begin):
         if high * 0.2 < level < high * 0.8:
             raise CalibrationError(f"cmp sits at {level:.3f} V at {instant * 1e6:.3f} us, not at a logic level")
         decisions.append(level > high / 2)
-    expected = [trials[code] > 0 for code in sequence]
-    wrong = [index for index, (got, want) in enumerate(zip(decisions, expected)) if got != want]
+    expected = [residual > 0 for residual in left]
+    missed = [index for index, (got, want) in enumerate(zip(decisions, expected)) if got != want]
+    wrong = [index for index in missed if abs(left[index]) >= half_step * (1 - 1e-9)]
+    inside = [index for index in missed if index not in wrong]
     error = measure.window(t, out - inp, begin, t[-1])[1]
-    return decisions, expected, wrong, float(np.abs(error).max())
+    return decisions, wrong, inside, float(np.abs(error).max())
 
 
 def main(argv=None):
@@ -174,24 +190,28 @@ def main(argv=None):
         log = blocks.run_deck(directory, "search", search_deck(header, netlist, args.inp))
         trials, codes = read_trials(log)
         sequence, final, below = plan(trials, codes)
+        half_step = (trials[final] - trials[below]) / 2
+        left = [trials[code] for code in sequence]
 
         # Drive the trials on the transistors and read cmp
         print(f"calibrate: transient of {len(sequence)} decisions", file=sys.stderr)
         text, samples, stop, period = transient_deck(header, netlist, args.inp, high, sequence,
                                                      args.settle, args.window)
         blocks.run_deck(directory, "calibrate", text)
-        decisions, expected, wrong, excursion = judge(os.path.join(directory, "calibrate.txt"), samples,
-                                                      sequence, trials, high, START)
+        decisions, wrong, inside, excursion = judge(os.path.join(directory, "calibrate.txt"), samples,
+                                                    left, half_step, high, START)
     except (CalibrationError, blocks.BlockError, measure.MeasureError) as error:
         print(f"calibrate: {error}", file=sys.stderr)
         return 1
 
     # Report every decision, then the figures
     for index, code in enumerate(sequence):
-        mark = "wrong" if index in wrong else "right"
-        print(f"trial {index}: code {code}, closed-loop offset {trials[code]:+.4f} mV, "
+        mark = "wrong" if index in wrong else "missed inside half a step" if index in inside else "right"
+        print(f"trial {index}: code {code}, closed-loop offset {left[index]:+.4f} mV, "
               f"cmp {int(decisions[index])}, {mark}")
     print(f"wrong_decisions = {len(wrong)}")
+    print(f"missed_inside_half_step = {len(inside)}")
+    print(f"half_step_mv = {half_step:.6g}")
     print(f"search_us = {BITS * period * 1e6:.6g}")
     print(f"excursion_mv = {excursion * 1e3:.6g}")
     print(f"code_found = {final}")

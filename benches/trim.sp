@@ -77,8 +77,9 @@ let steps[1] = step_127_mv
 let steps[2] = step_191_mv
 let step_min_mv = vecmin(steps)
 let step_max_mv = vecmax(steps)
+let lsb_mv = (off_0_mv - off_255_mv)/255
 print off_0_mv off_128_mv off_255_mv range_low_mv range_high_mv
 print step_63_mv step_127_mv step_191_mv
-print range_mv step_min_mv step_max_mv
+print range_mv step_min_mv step_max_mv lsb_mv
 .endc
 .end

@@ -72,6 +72,7 @@ let steps[1] = offsets[127] - offsets[128]
 let steps[2] = offsets[191] - offsets[192]
 let step_min_mv = vecmin(steps)
 let step_max_mv = vecmax(steps)
-print range_mv step_min_mv step_max_mv
+let lsb_mv = (offsets[0] - offsets[255])/255
+print range_mv step_min_mv step_max_mv lsb_mv
 .endc
 .end

@@ -327,10 +327,15 @@ def label(cell, layer, text, point):
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "osalume_core"
 MAX_FINGER = 6.0     # tallest finger, so that every diffusion stays near its tap
+
+# devices drawn as one finger whatever their width, because a narrower finger
+# falls in another model bin; the DAC's reference mirror moved 10% when split
+ONE_FINGER = {"xt.xr"}
 GAP = 1.2            # between neighbouring devices
 TRACK_PITCH = 1.2    # met3 channel tracks, room for facing via pads
 TRACK_WIDTH = 0.4
 DROP_PITCH = 0.8     # drops of one device
+WIDE_PITCH = 2.4     # drops of a comparator device, whose floating inputs feel every edge
 DROP_WIDTH = {"met2": 0.3, "met4": 0.4}
 PAD_HALF = 0.39      # half the height of a via pad on met3, grown for its minimum area
 JOIN_PADS = 1.2      # via pads on one track nearer than this are joined
@@ -397,26 +402,50 @@ PAIR_A, PAIR_B = split("x1.xm1", 4), split("x1.xm2", 4)
 DUMMY_PAIR = ("dummy", "nfet_01v8_lvt", 6, 2)
 
 # trim DAC: the upper units interdigitated between their two diode units, the lower
-# units between their eight, then the switches, inverters and reference mirrors
+# units between their eight, then the switches, inverters and reference mirrors; the
+# series units of bit 0 and the termination sit by the switches, the termination
+# being tied to bus2
 UPPER_UNITS = [("xt.xd0", 1)] + [("xt.xb%d_%d" % (bit, k), 1) for bit, k in (
     (7, 0), (6, 0), (7, 1), (5, 0), (7, 2), (6, 1), (7, 3), (4, 0),
     (7, 4), (6, 2), (7, 5), (5, 1), (7, 6), (6, 3), (7, 7))] + [("xt.xd1", 1)]
 LOWER_UNITS = [("xt.x%s" % name, 1) for name in (
     "e0", "b3_0", "e1", "b2_0", "e2", "b3_1", "e3", "b1_0", "e4", "b3_2", "e5", "b2_1",
-    "e6", "b3_3", "e7", "b0_0", "b0_1", "t_0", "t_1")]
+    "e6", "b3_3", "e7")]
+TAIL_UNITS = [("xt.x%s" % name, 1) for name in ("b0_0", "b0_1", "t_0", "t_1")]
 TRIM_P = ["xt.xpr%d" % k for k in range(8)] + ["xt.xq", "xt.xcpr", "xt.xcdg", "xt.xcdl"] + \
     ["xt.xi%dp" % bit for bit in range(7, -1, -1)] + \
-    [name for name, _ in LOWER_UNITS + UPPER_UNITS] + \
-    ["xt.xw%d%s" % (bit, side) for bit in range(7, -1, -1) for side in "ab"]
+    [name for name, _ in LOWER_UNITS + TAIL_UNITS] + \
+    ["xt.xw%d%s" % (bit, side) for bit in range(3, -1, -1) for side in "ab"] + \
+    [name for name, _ in UPPER_UNITS] + \
+    ["xt.xw%d%s" % (bit, side) for bit in range(7, 3, -1) for side in "ab"]
 TRIM_N = ["xt.xr"] + ["xt.xnr%d" % k for k in range(10)] + ["xt.xs0", "xt.xs1", "xt.xs2", "xt.xcnr"] + \
     ["xt.xi%dn" % bit for bit in range(7, -1, -1)]
+
+# the folding nodes and the DAC's steered nets, on the tracks nearest the P row so
+# that their drops stay short
+TOP_NETS = {"fold1", "fold2", "xt.bus1", "xt.bus2"} | {"xt.n%d" % bit for bit in range(8)} | {"xt.h0", "xt.ht"}
+
+# FF1's gate and drain, each alone on its level between free ones, because beside
+# each other and the mirror's nodes they cost 2 deg of phase margin
+SOLO_NETS = ["d", "gn"]
+
+# logic nets, on tracks of their own between the MIM nets and the rest, a free track on
+# each side, because decide beside nb and the DAC's dl kicked the output by 3 mV
+LOGIC_NETS = {"decide", "xs.decideb", "azero", "cmp", "en", "pdbuf", "range", "r_en", "r_enb"} | \
+    {"trim%d" % bit for bit in range(8)} | {"xt.trim%db" % bit for bit in range(8)} | \
+    {"xk.%s" % name for name in ("zero", "zero_b", "hold_b", "idle", "idle_b", "window_b",
+                                 "a1", "w1", "i1", "o1", "out3")}
 
 # the folding source that stage 1's ring is placed under
 STAGE1_UNDER = "x1.xmf1"
 
-# comparator, at the far end from stage 1
-COMPARATOR_N = ["xk.xstub"]
-COMPARATOR_P = []
+# comparator, at the left end of the core, the trim DAC between it and stage 1
+COMPARATOR_N = ["xk.x%s" % name for name in (
+    "k1", "n1", "sn1", "k2", "n2", "sn2", "k3", "n3", "sn3", "o1", "o2",
+    "a1", "a2", "a5", "h1", "w1", "w2", "i1", "i2", "i5")]
+COMPARATOR_P = ["xk.x%s" % name for name in (
+    "p1", "sp1", "p2", "sp2", "p3", "sp3", "o3", "o4",
+    "a3", "a4", "a6", "h2", "h3", "w3", "w4", "i3", "i4", "i6")]
 
 # stage 1's NMOS inside a p-tap guard ring
 N_STAGE1 = [
@@ -439,13 +468,13 @@ N_ROW = [
     # class-AB NMOS side, each stack device beside MN
     "xo.xpi", "xo.xn2", "xo.xn1", "xo.xmn", "xo.xmn2", "xo.xsn", "xo.xsn2",
     "xo.xmnf", "xo.xmnf2", "xo.xgp1", "xo.xgn3", "xo.xgn2", "xo.xcgn", "xo.xcfn",
-] + COMPARATOR_N
+]
 
 # n-well islands, each with its body net
 P_ROW = [
     # trim DAC with its switches last, the calibration switches, then the folding
     # sources interdigitated and their cascodes, above the input pair
-    ("vdd", TRIM_P + ["xs.xfp", "xs.xip", "xs.xdp",
+    ("vdd", COMPARATOR_P + TRIM_P + ["xs.xfp", "xs.xip", "xs.xdp", "xt.xk1", "xt.xk2",
         split("x1.xmf1", 2), split("x1.xmf2", 2), split("x1.xmf2", 2), split("x1.xmf1", 2),
         "x1.xmc1", "x1.xmc2",
         "xnd1", "xnd2", "xiv1",
@@ -454,7 +483,7 @@ P_ROW = [
         "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xcgp", "xo.xcfp",
         # stage 2 load beside the stage 3 driver, then Ra next to the MIM arrays
         "x2.xcv2", "x2.xm2", "x3.xm1", "x3.xm2", "x3.xs2",
-        "x3.xpass", "x3.xoff", "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2"] + COMPARATOR_P),
+        "x3.xpass", "x3.xoff", "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2"]),
     # floating PMOS in their own wells, with the stack device that twins them
     ("xo.s1", ["xo.xp2"]),
     ("gp", ["xo.xmpf"]),
@@ -466,6 +495,12 @@ MIM_COLUMNS = [("xcm1", "xcm2"), ("xcm3", "xcm4"),
                ("x3.xca1", "x3.xca2"), ("x3.xca3", "x3.xca4"),
                ("x3.xcb1", "x3.xcb2"), ("x3.xcb3", "x3.xcb4")]
 
+# the comparator's input and coupling capacitors, one a column, at the left end of the
+# core beside the comparator, so that its tracks never run beside the amplifier's; its
+# nets share the lowest tracks with the MIM nets of the buffer where their spans allow
+LEFT_COLUMNS = [("xk.xcin",), ("xk.xc2",), ("xk.xc3",)]
+LEFT_TRACKS = ["xk.in1", "xk.out1", "xk.in2", "xk.out2", "xk.in3"]
+
 
 def fingers(width):
     """Fewest fingers no taller than MAX_FINGER, each on the grid."""
@@ -473,6 +508,10 @@ def fingers(width):
     while abs(snap(width / count) * count - width) > 1e-6:
         count += 1
     return count
+
+
+def name_of(entry):
+    return entry if isinstance(entry, str) else entry[0]
 
 
 def place_row(cell, entries, devices, x, y, upward, drops, where=None):
@@ -493,14 +532,16 @@ def place_row(cell, entries, devices, x, y, upward, drops, where=None):
             model, width, length = device["model"], device["w"] / units, device["l"]
             pins = device["pins"]
         drain, gate, source = pins[0], pins[1], pins[2]
-        drawn = mos(cell, x + 1.0, y, model[0], width, length, fingers(width), "lvt" in model)
+        count = 1 if entry in ONE_FINGER else fingers(width)
+        drawn = mos(cell, x + 1.0, y, model[0], width, length, count, "lvt" in model)
         if where is not None and isinstance(entry, (str, tuple)) and entry[0] != "dummy":
             where.setdefault(entry if isinstance(entry, str) else entry[0], drawn["box"].left)
 
         # one drop a terminal, spaced along the device, bars lengthened where short
         gate_x = drawn["g"].center().x
-        drain_x = max(drawn["d"].left + 0.2, gate_x + DROP_PITCH)
-        source_x = drain_x + DROP_PITCH
+        pitch = WIDE_PITCH if name_of(entry) in COMPARATOR_N + COMPARATOR_P else DROP_PITCH
+        drain_x = max(drawn["d"].left + 0.2, gate_x + pitch)
+        source_x = drain_x + pitch
         right = drawn["box"].right
         for bar, at in (("d", drain_x), ("s", source_x)):
             box = drawn[bar]
@@ -524,25 +565,67 @@ def draw_core(layout):
     return draw_cell(layout, pack_tracks(drops, mim_nets), ring_left)[0]
 
 
+def mim_levels(mim_nets, spans):
+    """Lowest track levels: the buffer's MIM nets one a level, then each of the
+    comparator's on the lowest level whose nets lie clear of its span."""
+    levels = {net: k for k, net in enumerate(net for net in mim_nets if net not in LEFT_TRACKS)}
+    for net in LEFT_TRACKS:
+        left, right = spans[net]
+        level = 0
+        while any(spans[other][0] - TRACK_GAP < right and left < spans[other][1] + TRACK_GAP
+                  for other, at in levels.items() if at == level):
+            level += 1
+        levels[net] = level
+    return levels
+
+
 def pack_tracks(drops, mim_nets):
     """Track level of each net: the MIM arrays' nets lowest, one a level, then
-    the rest by their left ends, each on the lowest level that is free by then."""
+    the rest by their left ends, each on the lowest level that is free by then;
+    the logic nets go first, apart, and the folding nodes and the DAC's steered nets
+    on top, nearest the P row."""
     spans = {}
     for net, at, _, _ in drops:
         left, right = spans.get(net, (at, at))
         spans[net] = (min(left, at), max(right, at))
-    levels = {net: k for k, net in enumerate(mim_nets)}
-    ends = []
-    for net in sorted((net for net in spans if net not in levels), key=lambda net: (spans[net][0], net)):
-        left, right = spans[net]
-        free = [k for k, end in enumerate(ends) if end + TRACK_GAP < left]
-        if free:
-            ends[free[0]] = right
-            levels[net] = len(mim_nets) + free[0]
-        else:
-            ends.append(right)
-            levels[net] = len(mim_nets) + len(ends) - 1
+    levels = mim_levels(mim_nets, spans)
+    logic = [net for net in spans if net not in levels and net in LOGIC_NETS]
+    rest = [net for net in spans if net not in levels and net not in TOP_NETS and net not in LOGIC_NETS
+            and net not in SOLO_NETS]
+    top = [net for net in spans if net in TOP_NETS]
+    groups = [(logic, 1)] + [([net], 1) for net in SOLO_NETS] + [(rest, 1), (top, 0)]
+    for group, free in groups:
+        base = max(levels.values()) + 1 + free
+        ends = []
+        for net in sorted(group, key=lambda net: (spans[net][0], net)):
+            left, right = spans[net]
+            free = [k for k, end in enumerate(ends) if end + TRACK_GAP < left]
+            if free:
+                ends[free[0]] = right
+                levels[net] = base + free[0]
+            else:
+                ends.append(right)
+                levels[net] = base + len(ends) - 1
     return levels
+
+
+def draw_mims(cell, columns, x, mims, track_y, drops):
+    """Draw MIM columns from x, above the highest track of their nets, each plate
+    strapped down to its track."""
+    bottom = max(track_y[net] for column in columns for net in mims[column[0]]["pins"]) + 4.0
+    for column in columns:
+        first = mims[column[0]]
+        if any(mims[name]["pins"] != first["pins"] or mims[name]["w"] != first["w"] for name in column):
+            raise ValueError("the units of a MIM column differ: %s" % ", ".join(column))
+        width, length = first["w"], first["l"]
+        pitch_x, pitch_y = mim_pitch(width, length)
+        units = [mim(cell, x, bottom + k * pitch_y, width, length) for k in range(len(column))]
+        for net, plate in zip(first["pins"], ("top", "bot")):
+            at = units[0][plate].center().x
+            rect(cell, "met4", db.DBox(at - 0.3, track_y[net] - 0.3, at + 0.3, units[-1][plate].top))
+            via(cell, db.DBox(at - 0.2, track_y[net] - 0.2, at + 0.2, track_y[net] + 0.2), "met3", "met4")
+            drops.append((net, at, None, None))
+        x += pitch_x + 2.0
 
 
 def draw_cell(layout, levels, ring_left):
@@ -550,22 +633,27 @@ def draw_cell(layout, levels, ring_left):
     subckts = read_netlists()
     devices = flatten(subckts, CELL, subckts[CELL]["ports"])
     mims = {name: devices.pop(name) for name in list(devices) if devices[name]["model"].startswith("cap")}
-    if sorted(mims) != sorted(name for column in MIM_COLUMNS for name in column):
+    if sorted(mims) != sorted(name for column in MIM_COLUMNS + LEFT_COLUMNS for name in column):
         raise ValueError("MIM units in the schematic and in the floorplan differ")
     mim_nets = []
-    for column in MIM_COLUMNS:
+    for column in MIM_COLUMNS + LEFT_COLUMNS:
         for net in mims[column[0]]["pins"]:
             if net not in mim_nets:
                 mim_nets.append(net)
+    if sorted(set(mim_nets) - set(LEFT_TRACKS)) != sorted({net for column in MIM_COLUMNS
+                                                           for net in mims[column[0]]["pins"]}):
+        raise ValueError("the comparator's MIM nets in the floorplan differ from the schematic's")
+    left_width = 2.0 + sum(mim_pitch(mims[column[0]]["w"], mims[column[0]]["l"])[0] + 2.0
+                           for column in LEFT_COLUMNS) + 6.0
     drops = []
     used = {net for device in devices.values() for net in device["pins"][:3]}
     used |= {"vss", "vdd"} | {body for body, _ in P_ROW} | set(mim_nets)
     nets = sorted(used, key=lambda net: (net not in mim_nets, mim_nets.index(net) if net in mim_nets else 0, net))
 
-    # N row: the trim DAC's mirrors, then stage 1 in its ring under the folding
-    # sources, the rest on a p-tap strip; only vss taps the substrate
+    # N row: the comparator and the trim DAC's mirrors, then stage 1 in its ring
+    # under the folding sources, the rest on a p-tap strip; only vss taps the substrate
     n_bottom = 1.5
-    trim_devices = list(place_row(cell, TRIM_N, devices, 1.0, n_bottom, True, drops))
+    trim_devices = list(place_row(cell, COMPARATOR_N + TRIM_N, devices, left_width + 1.0, n_bottom, True, drops))
     trim_right = max(d["box"].right for d in trim_devices)
     left = max(trim_right + 3.0, ring_left or 0.0)
     ring_devices = list(place_row(cell, N_STAGE1, devices, left, n_bottom, True, drops))
@@ -579,8 +667,8 @@ def draw_cell(layout, levels, ring_left):
     n_right = max(d["box"].right for d in n_devices)
     strip = tap(cell, start, n_bottom - 1.2, "p", n_right - start)
     drops.append(("vss", start + 0.6, strip["m1"], True))
-    strip = tap(cell, 1.0, n_bottom - 1.2, "p", trim_right - 1.0)
-    drops.append(("vss", 1.6, strip["m1"], True))
+    strip = tap(cell, left_width + 1.0, n_bottom - 1.2, "p", trim_right - left_width - 1.0)
+    drops.append(("vss", left_width + 1.6, strip["m1"], True))
 
     # channel of met3 tracks, those of the MIM arrays lowest
     if levels is None:
@@ -594,7 +682,7 @@ def draw_cell(layout, levels, ring_left):
 
     # P row, one n-well island a body net, each with its own tap on top
     where = {}
-    x = 2.0
+    x = left_width + 2.0
     for body, entries in P_ROW:
         first = x
         island = list(place_row(cell, entries, devices, x + 1.2, p_bottom, False, drops, where))
@@ -611,24 +699,10 @@ def draw_cell(layout, levels, ring_left):
         raise ValueError("devices left out of the floorplan: %s" % ", ".join(sorted(devices)))
     rows_right = max(n_right, x)
 
-    # MIM columns to the right, above the tracks that feed them
-    mim_bottom = track_y[mim_nets[-1]] + 4.0
-    x = rows_right + 6.0
-    for column in MIM_COLUMNS:
-        first = mims[column[0]]
-        if any(mims[name]["pins"] != first["pins"] or mims[name]["w"] != first["w"] for name in column):
-            raise ValueError("the units of a MIM column differ: %s" % ", ".join(column))
-        width, length = first["w"], first["l"]
-        pitch_x, pitch_y = mim_pitch(width, length)
-        units = [mim(cell, x, mim_bottom + k * pitch_y, width, length) for k in range(len(column))]
-
-        # one met4 strap a plate, down to its track
-        for net, plate in zip(first["pins"], ("top", "bot")):
-            at = units[0][plate].center().x
-            rect(cell, "met4", db.DBox(at - 0.3, track_y[net] - 0.3, at + 0.3, units[-1][plate].top))
-            via(cell, db.DBox(at - 0.2, track_y[net] - 0.2, at + 0.2, track_y[net] + 0.2), "met3", "met4")
-            drops.append((net, at, None, None))
-        x += pitch_x + 2.0
+    # MIM columns to the right and the comparator's to the left, above the tracks
+    # that feed them
+    for columns, x in ((MIM_COLUMNS, rows_right + 6.0), (LEFT_COLUMNS, 2.0)):
+        draw_mims(cell, columns, x, mims, track_y, drops)
 
     # drops from each pin to its track
     for net, at, box, upward in drops:

@@ -1,26 +1,66 @@
 # Wiring capacitance of the extracted core against the schematic's estimates
 
 import collections
+import re
 import sys
+
+CELL = "osalume_core"
 
 # wire loads that the schematic carried before the core was drawn (fF)
 ESTIMATES = {"v1": 25, "d": 25, "v2": 15, "gp": 30, "gn": 20, "x3_m": 40, "x3_m2": 40,
              "out": 30, "r_en": 10, "r_enb": 10, "vfp": 5, "vfn": 5}
 
+# nets that the trim added or reached, with no estimate: the folding nodes, the input
+# device's gate behind the calibration switches, and the comparator's input behind its
+# series capacitor from the sensed node, out
+TRIM_NETS = ["fold1", "fold2", "fbg", "xk_in1"]
+
 # plates of the MIM arrays, whose mutual capacitance adds to Cm and Ca, not to the wiring
 PLATES = {frozenset(("v1", "out")), frozenset(("gp", "x3_m")), frozenset(("gp", "x3_m2"))}
 
 
-def wiring(path):
-    """Wiring capacitance on each net, and the part of it to the rails, in fF."""
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    """A SPICE capacitance, with or without its scale suffix."""
+    number = re.match(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", text)
+    if not number:
+        raise ValueError("not a capacitance: %r" % text)
+    rest = text[number.end():].lower()
+    return float(number.group(0)) * SCALE.get(rest[:1], 1.0)
+
+
+def capacitors(path, cell=CELL):
+    """Each capacitor of the cell's subcircuit as (first net, second net, fF)."""
+    inside = False
+    for line in open(path):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words and words[0].upper().startswith("C") and len(words) >= 4:
+            yield words[1], words[2], farads(words[3]) * 1e15
+
+
+def couplings(path, cell=CELL):
+    """Capacitance between each pair of nets of the cell, in fF."""
+    pairs = collections.Counter()
+    for first, second, value in capacitors(path, cell):
+        pairs[(first, second)] += value
+    return pairs
+
+
+def wiring(path, cell=CELL):
+    """Wiring capacitance on each net of the cell's subcircuit, and the part of it
+    to the rails, in fF."""
     total = collections.Counter()
     to_ground = collections.Counter()
     plates = collections.Counter()
-    for line in open(path):
-        words = line.split()
-        if not words or not words[0].upper().startswith("C") or len(words) < 4:
-            continue
-        first, second, value = words[1], words[2], float(words[3]) * 1e15
+    for first, second, value in capacitors(path, cell):
         if frozenset((first, second)) in PLATES:
             plates[first] += value
             plates[second] += value
@@ -43,6 +83,10 @@ def main():
         if net not in total:
             sys.exit("net %s is not in %s" % (net, path))
         print("| %s | %d | %.1f | %.1f | %.0f |" % (net, ESTIMATES[net], total[net], to_ground[net], plates[net]))
+    for net in TRIM_NETS:
+        if net not in total:
+            sys.exit("net %s is not in %s" % (net, path))
+        print("| %s | – | %.1f | %.1f | %.0f |" % (net, total[net], to_ground[net], plates[net]))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,63 @@
+# Trim DAC
+
+The offset trim is a current DAC, osalume_trim_dac, whose eight binary weights are steered between two buses. Each bus reaches its folding node of stage 1 (fold1 or fold2) through a PMOS cascode whose gate is on stage 1's cascode bias, pc. Every weight is always on, so the DAC's total current into the folding nodes is the same at every code and only its split moves. Each folding source is weaker by half that total (0.4 uA at tt), so that at code 128 the branches, d, FF1 and the class-AB currents sit where they were signed off.
+
+| Part | Devices | Current |
+|---|---|---|
+| Reference | a 8/2 um mirror of the nb diode, into eight 4/4 um PMOS diodes, one of which is copied into ten 2/8 um NMOS diodes | 4 uA, then 0.5 uA, then 50 nA a sink |
+| Upper weights (bits 7 to 4) | 4/4 um PMOS units on the gate dg, fed by two sinks into two diode units | 50 nA a unit, 16 LSB |
+| Lower weights (bits 3 to 0) | 4/4 um PMOS units on the gate dl, fed by one sink into eight diode units; bit 0 and the termination are two units in series | 6.25 nA a unit, 2 LSB |
+| Steering switches | minimum PMOS pairs, driven by the code and its inverse | at most 0.4 uA |
+| Output cascodes | 1/2 um lvt PMOS on pc, one a bus | 0 to 0.8 uA |
+
+The LSB is about 3.1 nA, so a step moves the difference between the folding nodes by about 6.3 nA. The input-referred step is that difference over gm1, and the range is 128 such steps on each side of code 128.
+
+## Measured
+
+These figures are from the extracted core with the bias as schematic, from `signoff sim signoff/osalume.toml trim` at the eight corners and `signoff sim signoff/osalume.toml foldload`, on the layout of the commit that adds this note. `make trim-sweep` records every code at tt, ff_cold and ss_hot in doc/trim-sweep.md.
+
+| Figure | Worst | Where | Budget or row |
+|---|---|---|---|
+| Range from code 128 to either end code | 11.08 mV | ss_cold | at least 10 mV (trim_range) |
+| Largest step across the major carries | 0.092 mV | ff_hot | at most 0.15 mV (trim_step) |
+| Mean step from code 0 to code 255 | 0.112 mV | ff_hot | at most 0.1 mV, the plan's budget (trim_lsb, open) |
+| Wiring on fold1 and fold2 | 53.8 fF, 49.6 fF | every corner | at most 50 fF above the core before the DAC, 55.1 fF and 53.0 fF |
+| Input noise at 10 kHz, code 128 / codes 88 to 168 / end codes | 52.3 / 55.0 / 74.4 nV/rtHz | ss_hot | at most 60 nV/rtHz, taken at code 128 (noise_10k) |
+
+The noise at codes other than 128 comes from `build/endnoise`, a copy of the noise bench's deck at ss_hot with the code pins changed by hand, and is not a sign-off run. At code 128 the reference chain's noise reaches both folding nodes equally and cancels. Towards an end code more of the DAC's current, and so more of that correlated noise, goes to one node. Within 40 codes of mid-scale, which covers more than two sigma of the untrimmed offset, the noise stays under 55 nV/rtHz.
+
+## Failures met
+
+**M-2M ladder.** The plan's M-2M divider split its current 1.8 to 1 a rung in these models, not 1 to 1, because the halves of a rung do not see the same drain voltage in weak inversion. The lower bits use unit devices off a diode array instead.
+
+**Wide weights.** Units wider than about 7 um fall in other model bins and carried 30% less current than the same area of 4 um units. Every weight is made of 4/4 um units, one device a unit.
+
+**Narrow sinks and series stacks.** A narrow sink for the LSB moved by 25% over the corners, and a stack of units in series by 10%. The sinks are 2/8 um mirrors of equal devices, and only bit 0 and the termination use a series pair.
+
+**Short sink mirror.** At 2 um the sinks' drain voltage moved the unit current by 10% at ff_hot, so they are 8 um long.
+
+**Split reference mirror.** The layout drew the 8 um wide reference mirror as two 4 um fingers, which fall in another model bin than the schematic's single device. The extracted range at ss_cold fell to 9.57 mV while the schematic gave 10.54 mV. The layout now draws that device as one finger, and the extracted range at ss_cold is 11.08 mV.
+
+**Loading of the folding nodes.** In the first drawing each steered net (n0 to n7) was joined to a folding node through an on switch, whose few kilohms hide nothing at the loop's frequencies, so the folding nodes carried the wiring of every steered net. At code 128 the DAC added about 180 fF to fold1 and 390 fF to fold2, and the extracted phase margin at ss_cold_lowrc fell from 68.7 deg (core before the DAC) to 60.8 deg for 500 pF. Four layout attempts were made before the circuit was changed, each run with `signoff sim signoff/osalume.toml foldload` or the same sums by hand, and the loop bench at ss_cold_lowrc.
+
+| Attempt | fold1 added (fF) | fold2 added (fF) | Phase margin, 500 pF (deg) | Least of 30 samples (deg) |
+|---|---|---|---|---|
+| First drawing | 179 | 388 | 60.8 | not run |
+| Steered nets and folding nodes on the tracks nearest the P row | 83 | 382 | not run | not run |
+| Bit 0 and the termination moved next to the switches | 93 | 349 | 61.4 | 53.5 |
+| Lower-bit switches between the lower and upper units | 104 | 257 | 62.1 | 57.1 |
+
+Layout could not go further, because each 4/4 um unit carries about 4.7 fF of its own bar and drop wiring, and at code 128 the 28 units of bits 6 to 0 all hang on fold2. The fix was in the circuit. Each bus now reaches its folding node through a cascode on pc, so the folding node sees only the cascode's drain, and the bus's wiring is divided by the cascode's gain. With the bus about 90 mV above its folding node at ss_cold, the cascode stays saturated at code 128, and at the end codes the units keep 150 mV across them. A 3 um long cascode left the units too little and cut the range at ss_cold to 9.5 mV. With the cascodes the folding nodes carry 53.8 fF and 49.6 fF, and the phase margin at ss_cold_lowrc is 65.9 deg for 500 pF and 69.1 deg for 1 nF, with a least of 58.8 deg and 63.1 deg over 30 mismatch samples.
+
+## The step budget
+
+The plan asks for a step of at most 0.1 mV at every corner and a range of at least ±10 mV. The DAC's current follows the bias current, while gm1 in weak inversion is that current over n·kT/q, so the step grows with absolute temperature. The measured mean step runs from 0.087 mV (ss_cold) to 0.112 mV (ff_hot), a ratio of 1.29. A range of 10 mV at the smallest step needs 0.078 mV at ss_cold, and 1.29 times that is 0.101 mV at ff_hot. Both budgets can therefore be met together only with no margin at all, which scaling the DAC cannot give. The rows that the specification's trimmed offset rests on, trim_step (every step under 0.15 mV) and trimmed_offset, are met. The mean step stays open as trim_lsb on the pending list, with these three attempts, each a narrower reference mirror (all else as in the commit that adds this note), from `signoff sim signoff/osalume.toml trim --schematic --corner ss_cold,ff_hot,ss_hot`.
+
+| Reference mirror width | DAC current | Range at ss_cold | Mean step at ff_hot | Mean step at ss_hot |
+|---|---|---|---|---|
+| 8 um (as built) | 1 | 10.54 mV | 0.110 mV | 0.105 mV |
+| 7.6 um | 0.95 | 10.01 mV | 0.105 mV | 0.099 mV |
+| 7.36 um | 0.92 | 9.68 mV | 0.101 mV | 0.096 mV |
+| 7.2 um | 0.9 | 9.47 mV | 0.099 mV | 0.094 mV |
+
+No width meets both budgets, as the ratio predicts. A reference that falls with temperature in proportion to 1/T would remove the spread, and that is left for the next step.
