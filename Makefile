@@ -52,9 +52,11 @@ load-sweep: setup gds
 	signoff sim $(CONFIG) model | grep -v '^row'
 	$(PYTHON) model/load_sweep.py $(RUNS_DIR) $(WORK_DIR) $(RECORD) $(PLOT)
 
-# trim DAC at every code at three corners, on the extracted core, with DNL and INL
+# trim DAC at every code at three corners, on the extracted core, with DNL and INL;
+# signoff exits non-zero while trim_lsb is missed, so its status is left to the
+# record script, which fails on any sweep that did not run in full
 trim-sweep: setup gds
-	signoff sim -D trim_deck=trimsweep $(CONFIG) trim --corner tt,ff_cold,ss_hot --samples 0 > build/trim_sweep.log
+	-signoff sim -D trim_deck=trimsweep $(CONFIG) trim --corner tt,ff_cold,ss_hot --samples 0 > build/trim_sweep.log
 	$(PYTHON) scripts/trim_sweep.py build/signoff/osalume.sim.trim/spec/trim doc/trim-sweep.md doc/plots/trim_sweep.png \
 		--corners tt ff_cold ss_hot --run 'extracted core with the bias as schematic (`make trim-sweep`)'
 

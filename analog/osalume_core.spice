@@ -5,8 +5,8 @@
 * gain stages and feedforward stages
 x1 vdd vss inp fbg v1 d nb pb pc nc pdbuf fold1 fold2 osalume_stage1
 x2 vdd vss v1 v2 en osalume_stage2
-x3 vdd vss v2 gp vra r_en r_enb osalume_stage3
-xf1 vdd vss d gn nb r_en osalume_ff1
+x3 vdd vss v2 gp gn vra r_en r_enb osalume_stage3
+xf1 vdd vss d gn nb r_en vfn osalume_ff1
 xf2 vdd vss v1 out en r_en osalume_ff2
 * the class-AB control and source nets are brought up to this level, where the
 * benches probe them on the extracted core too

@@ -1,6 +1,6 @@
 * Osalume FF1 lower driver
 
-.subckt osalume_ff1 vdd vss d gn nb r_en
+.subckt osalume_ff1 vdd vss d gn nb r_en vfn
 
 * feedforward device, twice as wide as stage 1's mirror device; saturated while the
 * mirror is in triode, so it carries 3.3 to 5.5 uA over the corners
@@ -13,6 +13,11 @@ xl1 l1 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=4
 
 * fixed sink, six and a half nb units (13 uA), so stage 3 runs near 17 uA
 xm2 gn nb vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+
+* keeper on d, a standard-threshold follower from vfn, small and 0.2 V short of its
+* threshold at rest. While stage 1 slews down it holds d near 0.55 V instead of 0.4 V,
+* so FF1 stays on and does not step back into gn, kicking the output up, as slewing ends.
+xk vdd vfn d vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 1 nF range fingers, switched at their sources
 xm3 gn d l3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -33,21 +33,9 @@ def bits_of(code):
 
 
 def deck_head(title, header, netlist, level):
-    return f"""* {title}
-
-.include {os.path.abspath(header)}
-.include {os.path.abspath(netlist)}
-.include {ROOT}/analog/osalume.spice
-.include {ROOT}/benches/supply.inc
-
-vrange rangesrc 0 0
-rrange rangesrc range 1k
-vin insrc 0 {level}
-rin insrc inp 1k
-cline out 0 500p
-ccmp cmp 0 20f
-xdut vdd 0 inp out out ibias pd range trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 decide azero cmp osalume
-"""
+    pins = " ".join(f"trim{bit}" for bit in range(BITS - 1, -1, -1)) + " decide azero cmp"
+    return blocks.deck_head(title, header, netlist, 0, level, fb="out", pins=pins) + \
+        "cline out 0 500p\nccmp cmp 0 20f\n"
 
 
 def set_code(high):
@@ -62,7 +50,7 @@ def search_deck(header, netlist, level):
     """Closed loop: the search on the offset's sign, the codes next to the two that
     bracket zero, then the two end codes. Each trial prints its code and offset."""
     text = deck_head("Osalume calibration, closed-loop signs", header, netlist, level)
-    text += "vpd pd 0 0\nvaz azero 0 0\nvdec decide 0 0\n"
+    text += "vaz azero 0 0\nvdec decide 0 0\n"
     text += "".join(f"vt{bit} trim{bit} 0 0\n" for bit in range(BITS))
     control = [".control", "set num_threads=1", "op", "let supply = v(vdd)", "setplot const",
                "let high = op1.supply", "let code = 0", "let bit = 128",
@@ -135,7 +123,6 @@ def transient_deck(header, netlist, level, high, sequence, settle, window):
         samples.append(open_at + window - SAMPLE)
     stop = START + len(sequence) * period
     text = deck_head("Osalume calibration transient", header, netlist, level)
-    text += "vpd pd 0 0\n"
     for bit in range(BITS):
         text += pwl(f"vt{bit} t{bit}src 0", code_points[bit]) + f"\nrt{bit} t{bit}src trim{bit} 1k\n"
     text += pwl("vaz azsrc 0", azero) + "\nraz azsrc azero 1k\n"
@@ -145,7 +132,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(inp) v(cmp)
-tran 5n {stop:.9g}
+tran 20n {stop:.9g}
 wrdata calibrate.txt v(out) v(inp) v(cmp)
 .endc
 .end

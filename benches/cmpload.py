@@ -27,13 +27,11 @@ def loads(pairs):
 
 
 def main():
-    path = os.environ.get("SIGNOFF_NETLIST")
+    path = net_caps.bench_netlist("cmpload")
     if not path:
-        print("cmpload: SIGNOFF_NETLIST is not set; run this through signoff", file=sys.stderr)
         return 1
 
     # Read the extracted couplings
-    print(f"cmpload: reading {path}", file=sys.stderr)
     pairs = net_caps.couplings(path)
     if not any(net.startswith(PREFIX) for pair in pairs for net in pair):
         print("cmpload: no comparator net in the extracted wiring; the core must be the extracted one",

@@ -21,13 +21,11 @@ def loads(total):
 
 
 def main():
-    path = os.environ.get("SIGNOFF_NETLIST")
+    path = net_caps.bench_netlist("foldload")
     if not path:
-        print("foldload: SIGNOFF_NETLIST is not set; run this through signoff", file=sys.stderr)
         return 1
 
     # Read the extracted wiring
-    print(f"foldload: reading {path}", file=sys.stderr)
     total, _, _ = net_caps.wiring(path)
     try:
         found = loads(total)

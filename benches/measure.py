@@ -120,6 +120,11 @@ def settling_time(t, y, t0, t1, final, band):
     return instant - t0, True
 
 
+def largest_rise(t, y, t0, t1):
+    values = window(t, y, t0, t1)[1]
+    return (values - np.minimum.accumulate(values)).max()
+
+
 def loop_figures(f, T):
     if np.any(f <= 0):
         raise MeasureError("the frequency column holds a value that is not positive")
@@ -196,7 +201,10 @@ def measure_settle(path, up, down, end):
         note(f"the output has not settled by {end:g} s, so down_us is the whole level")
 
     ripple = max(peak_to_peak(t, out, mark - LAST, mark) for mark in marks)
-    return {"up_us": up_time * 1e6, "down_us": down_time * 1e6, "ripple_mv": ripple * 1e3}
+    # Take the largest rise of out above its running minimum, falling edge to 1% settling
+    reversal = largest_rise(t, out, down, down + down_time)
+    return {"up_us": up_time * 1e6, "down_us": down_time * 1e6, "ripple_mv": ripple * 1e3,
+            "reversal_mv": reversal * 1e3}
 
 
 def measure_wake(path, edge, target, end):

@@ -31,15 +31,16 @@ xdut vdd 0 inp out out ibias pd range trim7 trim6 trim5 trim4 trim3 trim2 trim1 
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
 
-* keep the search's state in the const plot, which every operating point can reach
+* keep the search's state in the const plot, which every operating point can reach;
+* each offset found is kept, so that the rounding needs no second run of a code
 setplot const
-let high = op1.supply
+let high = @vdd[dc]
 let code = 0
 let bit = 128
-let offsets = vector(2)
+let found = vector(256)*0
+let offsets = vector(256)*0
+let pair = vector(2)
 
 * set each bit from the MSB down, and keep it while the offset stays positive,
 * because a higher code lowers the offset
@@ -54,6 +55,8 @@ while const.bit >= 1
   alter vt1 dc = const.high*(floor(const.c/2) - 2*floor(const.c/4))
   alter vt0 dc = const.high*(const.c - 2*floor(const.c/2))
   op
+  let const.offsets[const.c] = (v(out) - v(inp))*1e3
+  let const.found[const.c] = 1
   if v(out) > v(inp)
     let const.code = const.c
   end
@@ -61,7 +64,7 @@ while const.bit >= 1
 end
 
 * round: take the code and the next one, and keep the nearer to zero, as the
-* sign of their sum tells
+* sign of their sum tells; only a code that the search never tried is run
 setplot const
 let k = 0
 while const.k < 2
@@ -69,25 +72,29 @@ while const.k < 2
   if const.c > 255
     let const.c = 255
   end
-  alter vt7 dc = const.high*(floor(const.c/128) - 2*floor(const.c/256))
-  alter vt6 dc = const.high*(floor(const.c/64) - 2*floor(const.c/128))
-  alter vt5 dc = const.high*(floor(const.c/32) - 2*floor(const.c/64))
-  alter vt4 dc = const.high*(floor(const.c/16) - 2*floor(const.c/32))
-  alter vt3 dc = const.high*(floor(const.c/8) - 2*floor(const.c/16))
-  alter vt2 dc = const.high*(floor(const.c/4) - 2*floor(const.c/8))
-  alter vt1 dc = const.high*(floor(const.c/2) - 2*floor(const.c/4))
-  alter vt0 dc = const.high*(const.c - 2*floor(const.c/2))
-  op
-  let const.offsets[const.k] = (v(out) - v(inp))*1e3
+  if const.found[const.c] < 1
+    alter vt7 dc = const.high*(floor(const.c/128) - 2*floor(const.c/256))
+    alter vt6 dc = const.high*(floor(const.c/64) - 2*floor(const.c/128))
+    alter vt5 dc = const.high*(floor(const.c/32) - 2*floor(const.c/64))
+    alter vt4 dc = const.high*(floor(const.c/16) - 2*floor(const.c/32))
+    alter vt3 dc = const.high*(floor(const.c/8) - 2*floor(const.c/16))
+    alter vt2 dc = const.high*(floor(const.c/4) - 2*floor(const.c/8))
+    alter vt1 dc = const.high*(floor(const.c/2) - 2*floor(const.c/4))
+    alter vt0 dc = const.high*(const.c - 2*floor(const.c/2))
+    op
+    let const.offsets[const.c] = (v(out) - v(inp))*1e3
+    let const.found[const.c] = 1
+  end
+  let const.pair[const.k] = const.offsets[const.c]
   let const.k = const.k + 1
 end
 setplot const
 let final_code = code
-let left_mv = offsets[0]
-if offsets[0] + offsets[1] > 0
+let left_mv = pair[0]
+if pair[0] + pair[1] > 0
   if code < 255
     let final_code = code + 1
-    let left_mv = offsets[1]
+    let left_mv = pair[1]
   end
 end
 let trimmed_mv = abs(left_mv)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T11. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7 and T1 to T11 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -115,5 +115,60 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - E7
      - During the falling settle step at tt, d drops far enough to cut FF1 off while stage 1 slews, and gp and gn ring at about 5 MHz until d returns (found by comparing the model's step with the transistors').
      - minor
-     - No fix. The ringing dies away within about 0.3 us of the end of slewing, and every settling and ripple row is met with it (note on the buffer model). It is recorded in the datasheet.
-     - settle_up, settle_down, stable_500p and stable_500p_mismatch; model_settling compares the two steps at every corner.
+     - The floating NMOS turns off while the output sinks, which leaves gn without damping. Ra and Ca are now split between gp and gn, and a keeper on d holds FF1 on while stage 1 slews, so that FF1 no longer steps back on into gn (note on class-AB ringing). On the schematic the falling step no longer turns back (worst 0.33 mV, ff_cold). On the extracted core the staircase is gone, but the step still ends in an undershoot of up to 22 mV, so the row is pending there.
+     - settle_down_reversal (reversal_mv of the settle bench), settle_up, settle_down, stable_500p and stable_500p_mismatch; model_settling compares the two steps at every corner.
+   * - T1
+     - The first plan sized the trim step from a weak-inversion gm1 of 86 uS, while the core's own gm1 is 55 uS to 69 uS, so its 14 nA step would be 0.21 mV to 0.26 mV and a search on the sign would leave a third of parts above 0.15 mV.
+     - blocker
+     - Eight bits sized from the measured gm1, an LSB of about 3.1 nA, and a search that rounds between the two nearest codes (note on the trim DAC). The mean step is 0.087 mV (ss_cold) to 0.112 mV (ff_hot), because the step follows absolute temperature. The plan's 0.1 mV budget is missed at three hot corners, and three narrower references show that it cannot be met together with the 10 mV range, so trim_lsb stays pending.
+     - trim_range (least 11.1 mV, ss_cold), trim_step (worst 0.092 mV, ff_hot), trim_step_positive and trim_lsb at every corner; trimmed_offset under 30 samples at tt, ss_hot and ff_cold; ``make trim-sweep`` at tt, ff_cold and ss_hot (doc/trim-sweep.md).
+   * - T2
+     - Sensing v1 gives 10 uV in a window, sensing gp with only MP and MN opened is pulled to an end code by FF2, and sensing out through 5 fF loses the decision to the switch charge.
+     - major
+     - out is sensed with the output stage on, through a 1 pF series capacitor, by three auto-zeroed inverters (note on the comparator). Nothing but that capacitor loads out, and the comparator's wiring adds at most 0.4 fF to any amplifier node.
+     - cal_decisions at every corner, with the codes that bracket zero and the nearest codes leaving half a step of each sign; cmp_load; pd_current and pd_output with the comparator in place.
+   * - T3
+     - The DAC's standing current, sourced into both folding nodes, lifts d by 70 mV to 86 mV and lowers the class-AB current by about 10%.
+     - major
+     - Each folding source is weaker by half the DAC's total (0.4 uA at tt), so that at code 128 the branches, d, FF1 and the output stage sit where they were signed off.
+     - The oppoint rows, out_quiescent_p_mismatch and out_quiescent_n_mismatch at code 128.
+   * - T4
+     - Fixed cycle counts cannot hold the settle and window times over a 0.5 MHz to 2 MHz clock.
+     - minor
+     - The clock must stay within ±20% of 1 MHz during a calibration. This comes with the trim logic, which is the next step.
+     - cal_function, on signoff/pending until the logic exists.
+   * - T5
+     - With out sensed and the output on, the first decisions of a part with a large offset ramp the line by hundreds of millivolts, and into the rail at ss_cold, 1.62 V, with inp at 1.3 V.
+     - minor
+     - Windows of 3 us; the line's largest excursion is 256 mV to 318 mV at ss_cold with inp at 1.3 V, and the loop recovers within the 3 us of settling.
+     - cal_decisions_high at ss_cold and ss_cold_lowrc, end codes included.
+   * - T6
+     - The steered nets of the DAC hang on the folding nodes through on switches of a few kilohms, which hide nothing at the loop's frequencies, so at code 128 the DAC added about 180 fF to fold1 and 390 fF to fold2, and the extracted phase margin fell by 8 deg.
+     - major
+     - Four layout attempts were not enough. Each bus now reaches its folding node through a cascode on stage 1's cascode bias (note on the trim DAC), and the folding nodes carry about their old wiring.
+     - fold1_load and fold2_load (at most 50 fF above the core before the DAC), pm_500p, pm_1n and their mismatch rows.
+   * - T7
+     - The layout split the DAC's 8 um reference mirror into two 4 um fingers, which fall in another model bin, and the extracted range at ss_cold fell to 9.6 mV while the schematic gave 10.5 mV.
+     - major
+     - The reference mirror is drawn as one finger.
+     - trim_range at every corner on the extracted core.
+   * - T8
+     - Wiring next to the comparator's floating nodes kicked them when azero fell (zero_b beside in1, then beside out1), by 1 mV to 1.8 mV, the size of the drift that half a step gives in a window.
+     - major
+     - Zero switches with their drain on the inverter output, drops of the comparator's devices 2.4 um apart (note on the comparator).
+     - cal_decisions and cal_decisions_high.
+   * - T9
+     - The calibration switches' charge on the fb gate steps the output by about 1 mV as the loop opens, and decide beside the bias line nb kicked the output by 3 mV.
+     - major
+     - azero falls 0.25 us after decide rises, so that the comparator's zero takes in the step; logic nets have tracks of their own, apart from the analog ones. The trim logic must keep that order.
+     - cal_decisions and cal_decisions_high.
+   * - T10
+     - Drawn beside the amplifier's MIM tracks, the comparator put 6.3 fF on gp and on the 1 nF range's middle node, over the plan's 5 fF, and made the channel taller.
+     - minor
+     - The comparator stands at the left end of the core with its capacitors beside it, the trim DAC between it and stage 1.
+     - cmp_load.
+   * - T11
+     - At the end codes more of the DAC's current goes to one folding node, and with it the correlated noise of its reference chain, so the input noise at 10 kHz rises from 52 nV/rtHz at code 128 to 74 nV/rtHz at ss_hot.
+     - minor
+     - No fix. Within 40 codes of mid-scale, more than two sigma of the untrimmed offset, the noise stays under 55 nV/rtHz (a hand run recorded in the note on the trim DAC). noise_10k is taken at code 128.
+     - noise_10k at code 128; the hand run is not part of the sign-off configuration.

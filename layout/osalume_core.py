@@ -461,7 +461,7 @@ N_STAGE1 = [
 
 N_ROW = [
     # FF1 beside the mirror whose gate it shares
-    "xf1.xm1", "xf1.xl1", "xf1.xm3", "xf1.xl3", "xf1.xs3", "xf1.xm2", "xf1.xm4",
+    "xf1.xm1", "xf1.xl1", "xf1.xm3", "xf1.xl3", "xf1.xs3", "xf1.xm2", "xf1.xm4", "xf1.xk",
     "x2.xm1",
     "xf2.xm1", "xf2.xs1", "xf2.xm2", "xf2.xs2",
     "x3.xpassn", "xnd3", "xnd4", "xiv2",
@@ -483,7 +483,8 @@ P_ROW = [
         "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xcgp", "xo.xcfp",
         # stage 2 load beside the stage 3 driver, then Ra next to the MIM arrays
         "x2.xcv2", "x2.xm2", "x3.xm1", "x3.xm2", "x3.xs2",
-        "x3.xpass", "x3.xoff", "x3.xra", "x3.xcl", "x3.xrb", "x3.xcl2"]),
+        "x3.xpass", "x3.xoff", "x3.xra", "x3.xra2", "x3.xcl", "x3.xran", "x3.xran2", "x3.xcln",
+        "x3.xrb", "x3.xrb2", "x3.xcl2", "x3.xrbn", "x3.xrbn2", "x3.xcln2"]),
     # floating PMOS in their own wells, with the stack device that twins them
     ("xo.s1", ["xo.xp2"]),
     ("gp", ["xo.xmpf"]),
@@ -593,7 +594,8 @@ def pack_tracks(drops, mim_nets):
     rest = [net for net in spans if net not in levels and net not in TOP_NETS and net not in LOGIC_NETS
             and net not in SOLO_NETS]
     top = [net for net in spans if net in TOP_NETS]
-    groups = [(logic, 1)] + [([net], 1) for net in SOLO_NETS] + [(rest, 1), (top, 0)]
+    solo = [[net] for net in SOLO_NETS if net in spans and net not in levels]
+    groups = [(logic, 1)] + [(net, 1) for net in solo] + [(rest, 1), (top, 0)]
     for group, free in groups:
         base = max(levels.values()) + 1 + free
         ends = []

@@ -16,6 +16,8 @@ NODE_NETS = {
     "gp": ("gp", "gp"),
     "m": ("x3_m", "x3.m"),
     "m2": ("x3_m2", "x3.m2"),
+    "mn": ("x3_mn", "x3.mn"),
+    "mn2": ("x3_mn2", "x3.mn2"),
     "gn": ("gn", "gn"),
     "fold1": ("fold1", "fold1"),
     "fold2": ("fold2", "fold2"),
@@ -28,8 +30,8 @@ NODE_NETS = {
 # Folded into gp and gn, the gates leave a capacitance matrix that is not positive
 # definite in the 1 nF range; folded into v1 and d, the folding nodes take stage
 # 1's excess phase with them, and the phase margin reads 3 deg high.
-NODES_500P = ("v1", "d", "v2", "gp", "m", "gn", "out", "vfp", "vfn", "fold1", "fold2")
-NODES_1N = NODES_500P + ("m2", "vfp2", "vfn2")
+NODES_500P = ("v1", "d", "v2", "gp", "m", "gn", "mn", "out", "vfp", "vfn", "fold1", "fold2")
+NODES_1N = NODES_500P + ("m2", "mn2", "vfp2", "vfn2")
 
 # analysis points; the loop break is open above 1 Hz
 FREQUENCIES = np.logspace(1, 8, 29)
@@ -62,7 +64,9 @@ def probe(node, extracted):
     return "xdut.xc." + NODE_NETS[node][0 if extracted else 1]
 
 
-def deck_head(title, header, netlist, range_1n, level):
+def deck_head(title, header, netlist, range_1n, level, fb="fb", pins="vdd 0 0 0 0 0 0 0 0 0 cmp"):
+    """Title, includes, controls, input and the buffer; the trim pins, decide, azero
+    and cmp follow pins, code 128 with decide and azero low unless given."""
     return f"""* {title}
 
 .include {os.path.abspath(header)}
@@ -77,7 +81,7 @@ rrange rangesrc range 1k
 
 vin insrc 0 dc {level} ac 0
 rin insrc inp 1k
-xdut vdd 0 inp fb out ibias pd range vdd 0 0 0 0 0 0 0 0 0 cmp osalume
+xdut vdd 0 inp {fb} out ibias pd range {pins} osalume
 """
 
 

@@ -28,28 +28,34 @@ CONDUCTANCES = {
     "gd": ("d", "stage 1 mirror diode"),
     "g2": ("v2", "stage 2 output"),
     "ggp": ("gp", "stage 3 output and floating pair"),
-    "gra": ("m", "Ra"),
-    "gra2": ("m2", "Ra of the 1 nF range"),
+    "gra": ("m", "Ra, half on gp"),
+    "gran": ("mn", "Ra, half on gn"),
+    "gra2": ("m2", "Ra of the 1 nF range, half on gp"),
+    "gran2": ("mn2", "Ra of the 1 nF range, half on gn"),
     "ggn": ("gn", "FF1 output and floating pair"),
     "gout": ("out", "output stage"),
 }
 CAPACITANCES = {
     "cm": ("v1", "out", "Miller capacitor"),
-    "ca": ("gp", "m", "Ca"),
-    "cb": ("gp", "m2", "Ca of the 1 nF range"),
+    "ca": ("gp", "m", "Ca, half on gp"),
+    "can": ("gn", "mn", "Ca, half on gn"),
+    "cb": ("gp", "m2", "Ca of the 1 nF range, half on gp"),
+    "cbn": ("gn", "mn2", "Ca of the 1 nF range, half on gn"),
     "c1": ("v1", None, "v1 to ground"),
     "cd": ("d", None, "d to ground"),
     "c2": ("v2", None, "v2 to ground"),
     "cgp": ("gp", None, "gp to ground"),
     "cmid": ("m", None, "Ra-Ca middle node to ground"),
     "cmid2": ("m2", None, "1 nF range middle node to ground"),
+    "cmidn": ("mn", None, "gn's Ra-Ca middle node to ground"),
+    "cmidn2": ("mn2", None, "gn's 1 nF range middle node to ground"),
     "cgn": ("gn", None, "gn to ground"),
     "cout": ("out", None, "output node to ground, without the line"),
 }
 
 
-# top of the band that the block simulations resolve, ten times their last point
-BAND_HZ = 1e9
+# top of the band that the block simulations resolve, five times their last point
+BAND_HZ = 5e8
 
 
 class ModelError(Exception):

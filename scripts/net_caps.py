@@ -1,6 +1,7 @@
 # Wiring capacitance of the extracted core against the schematic's estimates
 
 import collections
+import os
 import re
 import sys
 
@@ -16,7 +17,8 @@ ESTIMATES = {"v1": 25, "d": 25, "v2": 15, "gp": 30, "gn": 20, "x3_m": 40, "x3_m2
 TRIM_NETS = ["fold1", "fold2", "fbg", "xk_in1"]
 
 # plates of the MIM arrays, whose mutual capacitance adds to Cm and Ca, not to the wiring
-PLATES = {frozenset(("v1", "out")), frozenset(("gp", "x3_m")), frozenset(("gp", "x3_m2"))}
+PLATES = {frozenset(("v1", "out")), frozenset(("gp", "x3_m")), frozenset(("gp", "x3_m2")),
+          frozenset(("gn", "x3_mn")), frozenset(("gn", "x3_mn2"))}
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -44,6 +46,16 @@ def capacitors(path, cell=CELL):
             continue
         if inside and words and words[0].upper().startswith("C") and len(words) >= 4:
             yield words[1], words[2], farads(words[3]) * 1e15
+
+
+def bench_netlist(bench):
+    """The netlist that signoff hands a command bench, or None with the reason told."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        print(f"{bench}: SIGNOFF_NETLIST is not set; run this through signoff", file=sys.stderr)
+        return None
+    print(f"{bench}: reading {path}", file=sys.stderr)
+    return path
 
 
 def couplings(path, cell=CELL):

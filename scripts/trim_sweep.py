@@ -96,6 +96,28 @@ def plot(results, target):
     plt.close(figure)
 
 
+# the specification's range and largest step, and the plan's mean step (mV)
+RANGE_MIN = 10.0
+STEP_MAX = 0.15
+MEAN_STEP_MAX = 0.1
+
+
+def misses(row):
+    """Each way the corner's sweep falls short, in words."""
+    found = []
+    for side in ("range_low", "range_high"):
+        if row[side] < RANGE_MIN:
+            found.append(f"range {'below' if side == 'range_low' else 'above'} code 128 of {row[side]:.2f} mV "
+                         f"against {RANGE_MIN:g} mV")
+    if row["step_max"] > STEP_MAX:
+        found.append(f"largest step {row['step_max'] * 1e3:.1f} uV against {STEP_MAX * 1e3:.0f} uV")
+    if row["step"] > MEAN_STEP_MAX:
+        found.append(f"mean step {row['step'] * 1e3:.1f} uV against the plan's {MEAN_STEP_MAX * 1e3:.0f} uV")
+    if not row["monotonic"]:
+        found.append("not monotonic")
+    return found
+
+
 def table(rows, run):
     lines = [
         "# Trim DAC sweep",
@@ -115,6 +137,12 @@ def table(rows, run):
             f"| {row['step_min'] * 1e3:.1f} uV | {row['step_max'] * 1e3:.1f} uV "
             f"| {row['dnl']:+.2f} (code {row['dnl_at']} to {row['dnl_at'] + 1}) "
             f"| {row['inl']:+.2f} (code {row['inl_at']}) | {'yes' if row['monotonic'] else 'no'} |")
+    failures = [f"{row['corner']}: {', '.join(misses(row))}" for row in rows if misses(row)]
+    if failures:
+        lines += ["", "Corners that miss a limit (range and largest step as the rows trim_range and trim_step, mean step "
+                  "from the plan):", ""] + [f"- {failure}" for failure in failures]
+    else:
+        lines += ["", "Every corner meets the range, the largest step and the plan's mean step, and is monotonic."]
     lines += ["", "![Trim DAC DNL and INL](plots/trim_sweep.png)", ""]
     return "\n".join(lines)
 

@@ -149,6 +149,74 @@ def test_settle_rejects_a_dead_output(tmp_path):
         measure.measure_settle(path, UP, DOWN, END)
 
 
+def staircase(t, bump_at=None, bump_mv=0.0):
+    # Fall in ten 50 mV treads of 0.2 us, each entered by a 40 ns ramp
+    out = step_response(t, 200e-9, 200e-9)
+    since = t - DOWN
+    falling = since > 0
+    tread = np.floor(since[falling] / 0.2e-6)
+    into = since[falling] - 0.2e-6 * tread
+    drop = 0.05 * (np.minimum(tread, 9) + np.where(tread < 10, np.minimum(into / 40e-9, 1), 1))
+    out[falling] = HIGH - drop
+
+    # Raise a raised-cosine bump of 60 ns on one tread
+    if bump_at is not None:
+        near = np.abs(t - bump_at) < 30e-9
+        out[near] += bump_mv * 1e-3 * 0.5 * (1 + np.cos(np.pi * (t[near] - bump_at) / 30e-9))
+    return out
+
+
+def staircase_table(path, bump_at=None, bump_mv=0.0):
+    marks = (UP, DOWN) if bump_at is None else (UP, DOWN, bump_at)
+    t = time_grid(END, 5e-9, marks=marks)
+    return write_table(path, SETTLE_NAMES, [t, staircase(t, bump_at, bump_mv), step_input(t)])
+
+
+def test_reversal_of_a_clean_exponential(tmp_path):
+    figures = measure.measure_settle(settle_table(tmp_path / "settle.txt", 200e-9, 200e-9), UP, DOWN, END)
+    print(f"settle: reversal_mv {figures['reversal_mv']:.6f} on a clean exponential")
+    assert figures["reversal_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_reversal_of_a_plain_staircase(tmp_path):
+    figures = measure.measure_settle(staircase_table(tmp_path / "settle.txt"), UP, DOWN, END)
+    print(f"settle: reversal_mv {figures['reversal_mv']:.6f}, down_us {figures['down_us']:.3f} on a staircase")
+    assert figures["reversal_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["down_us"] == pytest.approx(1.84, abs=0.01)
+
+
+@pytest.mark.parametrize("bump_mv", [0.3, 2.0])
+def test_reversal_finds_the_bump(tmp_path, bump_mv):
+    bump_at = DOWN + 0.72e-6
+    path = staircase_table(tmp_path / "settle.txt", bump_at, bump_mv)
+    figures = measure.measure_settle(path, UP, DOWN, END)
+    print(f"settle: reversal_mv {figures['reversal_mv']:.4f} for a {bump_mv} mV bump")
+    assert figures["reversal_mv"] == pytest.approx(bump_mv, rel=1e-3)
+
+
+def test_reversal_ends_at_settling(tmp_path):
+    bump_at = DOWN + 3e-6
+    path = staircase_table(tmp_path / "settle.txt", bump_at, 2.0)
+    figures = measure.measure_settle(path, UP, DOWN, END)
+    print(f"settle: reversal_mv {figures['reversal_mv']:.6f} with a bump after settling")
+    assert figures["reversal_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("kind, message", [("garbled", "not a finite number"), ("short", "outside the data")])
+def test_reversal_rejects_a_bad_waveform(tmp_path, kind, message):
+    lines = staircase_table(tmp_path / "settle.txt", DOWN + 0.72e-6, 2.0).read_text().splitlines()
+    if kind == "garbled":
+        middle = len(lines) * 3 // 4
+        lines[middle] = lines[middle].replace("e-", "e--", 1)
+    else:
+        times = [float(line.split()[0]) for line in lines[1:]]
+        lines = lines[:1 + int(np.searchsorted(times, DOWN + 0.5e-6))]
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_settle(path, UP, DOWN, END)
+
+
 # loop
 
 A0 = 1e5
@@ -325,7 +393,7 @@ def test_cli_reads_signoff_dir(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = run_cli("settle", *SETTLE_OPTIONS, env=env)
     assert result.returncode == 0
-    assert set(figures_from(result.stdout)) == {"up_us", "down_us", "ripple_mv"}
+    assert set(figures_from(result.stdout)) == {"up_us", "down_us", "ripple_mv", "reversal_mv"}
 
 
 def corrupt(lines, kind):

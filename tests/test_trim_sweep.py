@@ -83,3 +83,15 @@ def test_broken_log_fails(tmp_path, case):
         path = tmp_path / "absent.log"
     with pytest.raises(SweepError):
         trim_sweep.read_sweep(path)
+
+
+def test_misses_name_each_shortfall():
+    print("checking that a corner's shortfalls are named against their limits")
+    row = {"range_low": 9.5, "range_high": 10.2, "step": 0.105, "step_max": 0.16, "monotonic": False}
+    found = trim_sweep.misses(row)
+    assert found[0].startswith("range below code 128 of 9.50 mV")
+    assert any(text.startswith("largest step 160.0 uV") for text in found)
+    assert any("mean step 105.0 uV" in text for text in found)
+    assert "not monotonic" in found
+    assert trim_sweep.misses({"range_low": 12, "range_high": 12, "step": 0.09, "step_max": 0.12,
+                              "monotonic": True}) == []

@@ -31,8 +31,12 @@ The 1 nF range adds a second finger to stage 3, FF1, FF2, the output devices and
 | ibias | input | 10 uA sunk into an NMOS diode, also in power-down |
 | pd | input | power-down, high is down |
 | range | input | high selects the 1 nF range |
+| trim7 to trim0 | input | offset trim code, 128 (trim7 high, the rest low) at mid-scale |
+| decide | input | high during a calibration decision: the fb device's gate moves from fb to inp and the loop opens |
+| azero | input | high while the comparator auto-zeroes |
+| cmp | output | the comparator's decision, CMOS levels, valid at the end of a decision window and low outside it |
 
-The top cell is `.subckt osalume vdd vss inp fb out ibias pd range`. Tie fb to out at the far end of the line, so that the line's series drop stays inside the loop.
+The top cell is `.subckt osalume vdd vss inp fb out ibias pd range trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 decide azero cmp`. Tie fb to out at the far end of the line, so that the line's series drop stays inside the loop. Outside a calibration, hold decide and azero low and the code at the value that the calibration found, or at 128 untrimmed.
 
 ## Operating conditions
 
@@ -169,7 +173,7 @@ The range pin switches fingers at their sources and gates, and the range bench t
 
 ## The model
 
-The Python model (model/osalume_model.py) is the buffer's nodal small-signal equations, (G + sC) v = b_inp v(inp) + b_fb v(fb), over the nodes v1, d, v2, gp, m, gn and out, stage 1's folding nodes and the floating pair's gates, with the 1 nF range's extra nodes. Its conductances, transconductances and capacitances are measured at each corner from the netlist that the sign-off run simulates (model/blocks.py): a current is injected into each node in turn with the loop closed at DC, and the measured impedance matrix is inverted. The named elements (gm2, gm3, Cm, Ca, Ra, gmp, gmn, FF1, FF2 and the rest) are read from that matrix, and what they leave over is kept as coupling, so that the model reproduces what was measured. A mode above 1 GHz, beyond what the block simulations resolve, that lands in the right half-plane is reflected into the left half-plane, and the bench prints how many were. The large-signal step adds the two limits that were measured with the input stepped and the loop open: the current that stage 1 can push into v1, which sets the slew rate through Cm, and the current that the output can push into the line.
+The Python model (model/osalume_model.py) is the buffer's nodal small-signal equations, (G + sC) v = b_inp v(inp) + b_fb v(fb), over the nodes v1, d, v2, gp, m, gn and out, stage 1's folding nodes and the floating pair's gates, with the 1 nF range's extra nodes. Its conductances, transconductances and capacitances are measured at each corner from the netlist that the sign-off run simulates (model/blocks.py): a current is injected into each node in turn with the loop closed at DC, and the measured impedance matrix is inverted. The named elements (gm2, gm3, Cm, Ca, Ra, gmp, gmn, FF1, FF2 and the rest) are read from that matrix, and what they leave over is kept as coupling, so that the model reproduces what was measured. A mode above 500 MHz, beyond what the block simulations resolve, that lands in the right half-plane is reflected into the left half-plane, and the bench prints how many were. The large-signal step adds the two limits that were measured with the input stepped and the loop open: the current that stage 1 can push into v1, which sets the slew rate through Cm, and the current that the output can push into the line.
 
 The model bench (`model` in signoff/osalume.toml) prints the model's loop gain, bandwidth, phase margin, open-loop poles and zeros and both settling times, runs the settle bench's step on the transistors, and prints the error of the worse direction. The curve below is the tt run.
 

@@ -44,22 +44,22 @@ The cell has 38 transistors and three MIM capacitors. The zero switches have the
 
 ## Results
 
-The decisions below are from the extracted core with the bias as schematic, from `signoff sim signoff/osalume.toml calibrate` at the eight corners and `signoff sim signoff/osalume.toml calibrate_high` at ss_cold and ss_cold_lowrc, on the layout of the commit that adds the drawn comparator. Each trial settles for 3 us and opens a 3 us window, and the search takes 48.8 us. The excursion is the largest difference between out and inp over the whole transient, end codes included. The offset left is the closed-loop offset at the code that the search on the sign finds. A decision counts as wrong only where its code leaves half a step or more, as the plan asks. A miss inside half a step is listed apart.
+The decisions below are from the extracted core with the bias as schematic, from `signoff sim signoff/osalume.toml calibrate` at the eight corners and `signoff sim signoff/osalume.toml calibrate_high` at ss_cold and ss_cold_lowrc, on the layout of the commit that adds this table. Each trial settles for 3 us and opens a 3 us window, and the search takes 48.8 us. The excursion is the largest difference between out and inp over the whole transient, end codes included. The offset left is the closed-loop offset at the code that the search on the sign finds. A decision counts as wrong only where its code leaves half a step or more, as the plan asks. A miss inside half a step is listed apart.
 
 | Corner | Input (V) | Wrong decisions | Misses inside half a step | Half a step (mV) | Excursion (mV) | Code found | Offset left (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9 | 0 | 0 | 0.039 | 317 | 125 | 0.030 |
-| ss_cold | 0.9 | 0 | 0 | 0.034 | 259 | 125 | 0.046 |
+| tt | 0.9 | 0 | 0 | 0.039 | 318 | 125 | 0.030 |
+| ss_cold | 0.9 | 0 | 0 | 0.034 | 258 | 125 | 0.046 |
 | ss_hot | 0.9 | 0 | 0 | 0.064 | 279 | 124 | 0.078 |
-| ff_cold | 0.9 | 0 | 1 | 0.036 | 361 | 125 | 0.061 |
-| ff_hot | 0.9 | 0 | 2 | 0.066 | 365 | 126 | 0.005 |
-| ss_cold_lowrc | 0.9 | 0 | 0 | 0.034 | 321 | 125 | 0.046 |
-| ff_hot_lowv | 0.9 | 0 | 2 | 0.062 | 346 | 126 | 0.016 |
-| ff_cold_highrc | 0.9 | 0 | 0 | 0.036 | 290 | 125 | 0.061 |
-| ss_cold | 1.3 | 0 | 2 | 0.051 | 256 | 126 | 0.003 |
-| ss_cold_lowrc | 1.3 | 0 | 2 | 0.051 | 318 | 126 | 0.003 |
+| ff_cold | 0.9 | 0 | 0 | 0.036 | 363 | 125 | 0.061 |
+| ff_hot | 0.9 | 0 | 0 | 0.066 | 365 | 126 | 0.005 |
+| ss_cold_lowrc | 0.9 | 0 | 0 | 0.034 | 320 | 125 | 0.046 |
+| ff_hot_lowv | 0.9 | 0 | 0 | 0.062 | 339 | 126 | 0.016 |
+| ff_cold_highrc | 0.9 | 0 | 0 | 0.036 | 294 | 125 | 0.061 |
+| ss_cold | 1.3 | 0 | 0 | 0.051 | 256 | 126 | 0.003 |
+| ss_cold_lowrc | 1.3 | 0 | 0 | 0.051 | 318 | 126 | 0.003 |
 
-The misses inside half a step are at codes whose residual is under a tenth of a step (0.005 mV at ff_hot, 0.003 mV at ss_cold with the input at 1.3 V, and 0.011 mV at ff_cold), where either decision leaves the part within half a step plus the decision's own error.
+Every decision was right, including those whose code leaves less than half a step (0.005 mV at ff_hot and 0.003 mV at ss_cold with the input at 1.3 V).
 
 On the schematic, before the comparator was drawn, every decision was also right, including those inside half a step, with the decision order of the first bench (azero falling 50 ns before decide rises). The pd testbench still meets both rows with the comparator in place, on the schematic (at most 0.201 uA from the supply and 0.061 uA at the output, ff, 1.98 V, 85 C).
 
@@ -105,7 +105,16 @@ ss_cold_lowrc and ff_cold_highrc read the same as ss_cold and ff_cold. The opera
 
 **Parameter check on the hold pull-up.** A pfet_01v8 0.42 um wide and 20 um long stops the simulation at ss_cold and ss_hot, because the model's Pclm comes out negative. The pull-up is 10 um long and the hold time is made up with gate capacitance instead.
 
-**Kick from the drawn wiring.** On the first extraction, in1 carried 2.4 fF to zero_b and 1.5 fF to zero, because the zero switches' gate drops ran beside in1's drop down the channel. When azero fell, the difference moved in1 by +1 mV, the size of the drift that half a step gives in a window, and two decisions at tt were wrong (a residual of -0.048 mV read as positive). Swapping each zero switch's drain and source put the gate drops beside the inverter outputs, which cut in1's coupling to zero and zero_b to 0.4 fF and 0.25 fF.
+**Kick from the drawn wiring.** On the first extraction, with the comparator at the right end of the rows, in1 carried 2.4 fF to zero_b and 1.5 fF to zero, because the zero switches' gate drops ran beside in1's drop down the channel. When azero fell, the difference moved in1 by +1 mV, the size of the drift that half a step gives in a window, and two decisions at tt were wrong (a residual of -0.048 mV read as positive). Swapping each zero switch's drain and source put the gate drops beside the inverter outputs, which cut in1's coupling to zero and zero_b to 0.4 fF and 0.25 fF.
 
-**Step as the loop opens.** At ss_cold on the extracted core, the output stepped down by about 1.2 mV within 0.1 us of decide rising, from the calibration switches' charge on the fb gate (the fb gate carries 12.3 fF of wiring to decide and 6.2 fF to its inverse). A residual of +0.046 mV drifts only about 1 mV in the window, so three decisions were wrong. azero now falls 0.25 us after decide rises, so that the zero takes in that step, and every decision of half a step or more is right.
+**Step as the loop opens.** At ss_cold, the output stepped down by about 1.2 mV within 0.1 us of decide rising, from the calibration switches' charge on the fb gate (which carried 12.3 fF of wiring to decide and 6.2 fF to its inverse). A residual of +0.046 mV drifts only about 1 mV in the window, so three decisions were wrong. azero now falls 0.25 us after decide rises, so that the zero takes in that step.
 
+**Loading of the amplifier.** At the right end of the rows the comparator's tracks ran for about 300 um beside the amplifier's MIM tracks, and its drops crossed them. in1 carried 28 fF to the 1 nF range's middle node m2, and the comparator's nets together put 6.3 fF on gp and on m2, over the 5 fF that the plan allows. Its tracks also made the channel 13 um taller, which raised the wiring on v1 and d by 27 fF and 15 fF and cost 1 deg of phase margin. The comparator now stands at the left end of the core with its MIM capacitors beside it, so that its tracks share the lowest levels with the buffer's MIM nets but never run beside them. The largest load on an amplifier node is now 0.4 fF (`signoff sim signoff/osalume.toml cmpload`, row cmp_load).
+
+**decide beside the bias lines.** With the comparator at the left, decide ran from the calibration switches across the trim DAC, on the track beside nb, to which it coupled 36 fF, and next to the DAC's gate dl (13 fF). Each rise of decide kicked the output by about 3 mV and three decisions at tt were wrong. Logic nets now have tracks of their own, apart from the analog ones by a free track on each side.
+
+**zero_b beside out1.** Once the comparator stood on its own, zero_b's drop from the PMOS zero switch lay beside out1's along the whole channel (5.7 fF, against 1.1 fF from zero). When azero fell, zero_b kicked out1 by 38 mV, which reached in1 through the inverter and the wiring as a step of +1.8 mV, and three decisions at tt were wrong. Removing that one capacitor from the extracted netlist took the step to -0.08 mV. The comparator's devices now have their drops 2.4 um apart instead of 0.8 um, which cut the coupling to 2.5 fF, and every decision is right.
+
+## Open items
+
+The calibration testbench was run without mismatch. The trim logic must meet the hold rule in the Calibration section, and must let azero fall after decide rises, as the testbench does.

@@ -20,8 +20,8 @@ python-control's stability_margins turns the state-space loop into polynomials, 
 
 ## Ringing during the falling slew
 
-The transistors' output falls in steps of about 0.2 us during the falling step, which the model does not show. A run at tt with the inner nodes saved shows gp and gn ringing at about 5 MHz, with gn swinging between 0.57 V and 0.85 V and Ra's middle node rising up to 94 mV above vdd, for as long as d stays below 0.55 V. There FF1 is cut off. The ringing dies away within about 0.3 us of d's return, and the settling and ripple rows are met with it. Its frequency lies close to the model's complex open-loop pole pair (4.5 MHz in magnitude at tt, before the folding nodes were added), which the outer loop no longer damps while stage 1 is saturated. That is a reading of the waveforms, not a tested cause, and no fix was tried.
+The transistors' output falls in steps of about 0.2 us during the falling step, which the model does not show. A run at tt with the inner nodes saved shows gp and gn ringing at about 5 MHz, with gn swinging between 0.57 V and 0.85 V and Ra's middle node rising up to 94 mV above vdd, for as long as d stays below 0.55 V. There FF1 is cut off. The ringing dies away within about 0.3 us of d's return, and the settling and ripple rows are met with it. Its frequency lies close to the model's complex open-loop pole pair (4.5 MHz in magnitude at tt, before the folding nodes were added), which the outer loop no longer damps while stage 1 is saturated. The cause and its fix are given in the note on class-AB ringing during the falling step.
 
 ## A pole at 27 GHz under the stage 1 tail fault
 
-The first sign-off run with the planted stage 1 tail fault stopped at ff_hot, where the model found an open-loop pole at +27 GHz and so gave no figure. The capacitances' unequal pairs, read at 1 MHz, can place such a mode far above the 100 MHz where the block simulations end, and near the crossover it acts only as a static gain. Modes above 1 GHz that land in the right half-plane are now reflected into the left half-plane, and the bench prints how many were. A right-half-plane pole below 1 GHz still fails the model. With the fault in place, model_ugb_500p then misses at six of the eight corners (0.63 MHz at ss_hot).
+The first sign-off run with the planted stage 1 tail fault stopped at ff_hot, where the model found an open-loop pole at +27 GHz and so gave no figure. The capacitances' unequal pairs, read at 1 MHz, can place such a mode far above the 100 MHz where the block simulations end, and near the crossover it acts only as a static gain. Modes above 1 GHz that land in the right half-plane are now reflected into the left half-plane, and the bench prints how many were. A right-half-plane pole below 1 GHz still fails the model. With the fault in place, model_ugb_500p then misses at six of the eight corners (0.63 MHz at ss_hot). After Ra and Ca were split between gp and gn, the same fault left a real mode at +720 MHz at ss_cold and ss_cold_lowrc, seven times the last simulated point, and the model gave no figure there. The band was lowered to 500 MHz, five times that point. A mode there shifts the phase at the crossover by under 0.2 deg, and with the fault the row misses at six corners again (0.62 MHz at ss_hot).
