@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(inp)
-tran 5n 62u
+tran 10n 62u
 wrdata buffer.txt v(out) v(inp)
 .endc
 .end

@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(inp)
-tran 2n 25u
+tran 5n 25u
 wrdata settle.txt v(out) v(inp)
 .endc
 .end

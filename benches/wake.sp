@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vdd)
-tran 2n 40u
+tran 5n 40u
 wrdata wake.txt v(out) i(vdd)
 .endc
 .end
