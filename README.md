@@ -4,36 +4,45 @@ Osalume is a unity-gain reference buffer for a CMOS image sensor on SKY130. It d
 
 The amplifier has four inverting stages and one Miller capacitor, Cm, from the output back to the first stage's output. A series RC load on the third stage (a MIM capacitor Ca and an active triode resistor Ra) and two common-source feedforward stages (FF1 and FF2) place the zeros that keep the loop stable into the line.
 
+An offset trim follows the plan's later phase: an 8-bit current DAC steered between stage 1's folding nodes, two calibration switches that move the fb device's gate from fb to inp during a decision, and an auto-zeroed comparator that reads which way the output drifts while the loop is open. The top cell's pins trim7 to trim0, decide, azero and cmp serve them. The trim logic that runs the search is the next step, and until then the benches drive these pins as the logic will.
+
 The datasheet, doc/datasheet.md, gives the block diagram, the pins, the operating conditions, every figure over the corners, the main curves and the model.
 
 ## Results
 
-Each figure is the worst over the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives), unless a corner is named. The schematic and extracted columns are for the circuit of commit c199027, which later commits leave unchanged. The schematic column comes from `signoff sim signoff/osalume.toml BENCH --schematic` for each bench, with no wire loads. The extracted column comes from `signoff run signoff/osalume.toml`, which simulates the drawn core from its capacitance-only extraction with the bias as schematic; that is the column that is signed off. The model column comes from the model bench of the sign-off run of commit e7cdfdf, whose parameters are block simulations of the same extracted netlist at each corner, except the 1 nF range's figures, which come from `make load-sweep` at the five locked corners only; a dash marks a figure that the model does not give.
+Each figure is the worst over the five locked corners and three crossings (ss, 1.62 V, -20 C with low passives; ff, 1.62 V, 85 C; ff, 1.98 V, -20 C with high passives), unless a corner is named. The extracted column comes from `signoff run signoff/osalume.toml` at commit 13e7497, whose circuit and benches later commits leave unchanged, which simulates the drawn core, offset trim included, from its capacitance-only extraction with the bias as schematic, at trim code 128 with decide and azero low; that is the column that is signed off. The model column comes from the model bench of the same run, whose parameters are block simulations of the same extracted netlist at each corner; a dash marks a figure that the model does not give. The schematic of this circuit was not run bench by bench for this table.
 
-| Figure | Limit | Schematic | Extracted | Model | Where (extracted) |
-|---|---|---|---|---|---|
-| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.25 MHz | 1.27 MHz | 1.26 MHz | ss_hot |
-| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.24 MHz | 1.23 MHz | 1.21 MHz | ss_hot |
-| Phase margin, 500 pF | at least 55 deg | 77.6 deg | 68.7 deg | 69.5 deg | ss_cold_lowrc |
-| Phase margin, 1 nF | at least 55 deg | 78.0 deg | 72.0 deg | 79.6 deg (ff_hot) | ss_cold_lowrc |
-| Phase margin, least of 30 mismatch samples, 500 pF and 1 nF | at least 55 deg | 70.9, 71.4 deg | 62.4, 66.9 deg | – | ss_cold_lowrc |
-| Open-loop DC gain at 0.9 V | at least 85 dB | 120.1 dB | 116.5 dB | 116.5 dB | ff, 1.62 V, 85 C |
-| Output ripple after settling | at most 0.5 mV | below 0.001 mV | below 0.001 mV | – | every corner, and 30 samples at ff_cold and ff, 1.62 V, 85 C |
-| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 1.29 us | 1.34 us | – | ss_hot |
-| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.75 us | 1.66 us | 1.70 us | ss_hot |
-| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.66 us | 1.56 us | 1.66 us | ss_cold |
-| Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | 0.6 V (end of the ramp) | – | every corner |
-| Power-down supply current, 85 C | at most 1 uA | 0.20 uA | 0.22 uA | – | ff |
-| Power-down output current, 85 C | at most 1 uA | 0.06 uA | 0.07 uA | – | ff |
-| Active supply current, 1 nF range | at most 1 mA | 199 uA | 186 uA | – | tt |
-| Settled error, whole buffer from power-down | at most 5 mV | 0.31 mV | 0.39 mV | – | ss_hot |
-| Settled error 10 us after a range change while active (project row) | at most 5 mV | – | 0.38 mV | – | ss_hot |
-| Class-AB quiescent current, least of 30 samples (MN) | 30 uA to 400 uA | 33.5 uA | 33.7 uA | – | ss_cold |
-| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 50.7 nV/rtHz | 52.0 nV/rtHz | – | ss_hot |
-| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.53 mV | 1.78 mV | – | tt |
-| Model against transistors, 1% settling | within 15% | – | – | 9.1%, against the extracted core | ff_cold_highrc |
+| Figure | Limit | Extracted | Model | Where (extracted) |
+|---|---|---|---|---|
+| Unity-gain bandwidth, 500 pF | at least 1 MHz | 1.23 MHz | 1.25 MHz | ss_hot |
+| Unity-gain bandwidth, 1 nF | at least 0.6 MHz | 1.19 MHz | – | ss_hot |
+| Phase margin, 500 pF | at least 55 deg | 69.1 deg | 69.3 deg | ff_hot_lowv |
+| Phase margin, 1 nF | at least 55 deg | 72.1 deg | – | ff_hot_lowv |
+| Phase margin, least of 30 mismatch samples, 500 pF and 1 nF | at least 55 deg | 67.0, 70.3 deg | – | ss_cold_lowrc, ff_hot_lowv |
+| Open-loop DC gain at 0.9 V | at least 85 dB | 116.3 dB | – | ff, 1.62 V, 85 C |
+| Output ripple after settling | at most 0.5 mV | below 0.001 mV | – | every corner, and 30 samples at ff_cold and ff, 1.62 V, 85 C |
+| Wake-up to 1% of 0.9 V from 0 V, 1 nF | at most 20 us | 1.53 us | – | ff_hot_lowv |
+| 1% settling, 0.8 V to 1.3 V, 500 pF | at most 3 us | 1.62 us | 1.67 us | ss_hot |
+| 1% settling, 1.3 V to 0.8 V, 500 pF | at most 3 us | 1.56 us | 1.64 us | ss_cold |
+| Largest reversal of the falling step's slope (project row, open) | at most 1 mV | 4.20 mV | – | ff_cold |
+| Lowest input followed within 5 mV | at most 0.8 V | 0.6 V (end of the ramp) | – | every corner |
+| Power-down supply current, 85 C | at most 1 uA | 0.22 uA | – | ff |
+| Power-down output current, 85 C | at most 1 uA | 0.07 uA | – | ff |
+| Active supply current, 1 nF range | at most 1 mA | 191 uA | – | tt |
+| Settled error, whole buffer from power-down | at most 5 mV | 0.36 mV | – | ss_hot |
+| Settled error 10 us after a range change while active (project row) | at most 5 mV | 0.34 mV | – | ss_hot |
+| Class-AB quiescent current, least of 30 samples (MN) | 30 uA to 400 uA | 33.5 uA | – | ss_cold |
+| Input-referred noise at 10 kHz (stretch) | 60 nV/rtHz | 52.3 nV/rtHz | – | ss_hot |
+| Offset sigma, 30 mismatch samples (stretch) | 2 mV | 1.04 mV | – | tt |
+| Trim range from code 128 to either end | at least 10 mV | 11.08 mV | – | ss_cold |
+| Largest trim step across the major carries | at most 0.15 mV | 0.092 mV | – | ff_hot |
+| Mean trim step (the plan's budget, open) | at most 0.1 mV | 0.112 mV | – | ff_hot |
+| Offset left by the trim search, 30 samples at tt, ss_hot and ff_cold | at most 0.15 mV | 0.126 mV | – | ss_hot |
+| Wrong calibration decisions, half a step or more | none | none | – | every corner, and inp at 1.3 V at ss_cold |
+| Calibration switch on-resistance | at most 3 kOhm | 1.87 kOhm | – | ss_cold |
+| Model against transistors, 1% settling | within 15% | – | 11.8%, against the extracted core | ff_hot |
 
-The offset sigma of 30 samples moves with the draw, and 100 samples (`make offset-record`) give 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the extracted core. The schematic column was not run for the range-change row, which came with the extracted core. The drawn core measures 516.7 um by 84.3 um (43,555 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners.
+The offset sigma of 30 samples moves with the draw. 100 samples (`make offset-record`) gave 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the core before the trim; the record was not run again. Two figures stay open on signoff/pending with their reasons: the mean trim step and the slope reversal of the falling step on the extracted core (doc/notes/trim-dac.md and doc/notes/class-ab-ringing.md). The drawn core measures 1239.6 um by 89.9 um (111,440 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners.
 
 ![Core layout](doc/osalume_core_layout.png)
 
@@ -53,6 +62,7 @@ You need ngspice, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit unde
 | `make offset-record` | offset with 100 mismatch samples at tt, ss_hot and ff, 1.62 V, 85 C |
 | `make noise-breakdown` | input noise at 10 kHz device by device, on the schematic at ss_hot |
 | `make load-sweep` | the model's bandwidth, margin and settling from 100 pF to 2 nF in both ranges at the five locked corners, with transistor spot checks at three loads, recorded in doc/load-sweep.md |
+| `make trim-sweep` | the trim DAC's offset at all 256 codes at tt, ff_cold and ss_hot on the extracted core, with DNL and INL, recorded in doc/trim-sweep.md |
 | `make datasheet` | the datasheet's tables and curves, from the sign-off run left in build/signoff/osalume |
 | `make sizing` | the macromodel sweep that sized stages 2 and 3 |
 
@@ -62,7 +72,7 @@ You need ngspice, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit unde
 |---|---|
 | analog/ | one hand-written SPICE subcircuit per block |
 | layout/ | the klayout.db script that draws the core |
-| benches/ | ngspice testbenches and their waveform measurements |
+| benches/ | ngspice testbenches, their waveform measurements, and the command benches of the trim (calibration, switch resistance, and the folding-node and comparator loads read from the extraction) |
 | model/ | the buffer model with its block simulations and command bench, the load sweep, and the macromodel that sized stages 2 and 3 |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the design review table, design notes, the load-sweep record and the layout picture |

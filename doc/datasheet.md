@@ -1,6 +1,6 @@
 # Osalume reference buffer datasheet
 
-Osalume is a unity-gain buffer on SKY130 for the column ramp and reference line of a CMOS image sensor. It drives 500 pF, or 1 nF with its range pin high, settles a 0.5 V step to 1% in under 1.7 us, and draws 186 uA at 1.8 V in the 1 nF range. Between frames it is powered down to under 1 uA with its output at high impedance, and it wakes in under 1.4 us.
+Osalume is a unity-gain buffer on SKY130 for the column ramp and reference line of a CMOS image sensor. It drives 500 pF, or 1 nF with its range pin high, settles a 0.5 V step to 1% in under 1.7 us, and draws 191 uA at 1.8 V in the 1 nF range. Between frames it is powered down to under 1 uA with its output at high impedance, and it wakes in under 1.6 us. An 8-bit offset trim with its calibration switches and comparator is built in, and the logic that runs its search comes next.
 
 The amplifier has four inverting stages in unity-gain feedback and a single Miller capacitor, Cm, from the output to the first stage's output. A series RC load on the third stage, a MIM capacitor Ca with an active triode resistor Ra, and two common-source feedforward stages, FF1 and FF2, cancel the two pole-zero pairs that four stages would otherwise leave inside the loop's bandwidth.
 
@@ -56,83 +56,96 @@ The corners are the specification's five (tt at 1.8 V and 27 C; ss at 1.62 V and
 Each row is a row of the specification or of the project, judged by `signoff run signoff/osalume.toml`. Min and max are over the eight corners (or over the 30 mismatch samples, where the row has samples), and typ is the tt figure (both ranges where the row has both). "Extracted core" means the drawn core from its capacitance-only extraction by Magic with the bias as schematic, which is what each run folder's cells.spice holds. "Model" means the Python model, whose parameters come from block simulations of that same netlist at the same corner.
 
 <!-- characteristics: written by scripts/datasheet_table.py -->
-Figures from the sign-off run of signoff/osalume.toml at commit e7cdfdf on 2026-12-24, which ended SIGNOFF PASS.
+Figures from sign-off run of commit 13e7497 (`signoff run signoff/osalume.toml`).
 
 | Row | Figure | Min | Typ | Max | Limit | Unit | From | Note |
 |---|---|---|---|---|---|---|---|---|
-| ugb_500p | Unity-gain bandwidth, 500 pF range and load | 1.27 | 1.54 | 1.87 | ≥ 1 | MHz | extracted core |  |
-| ugb_1n | Unity-gain bandwidth, 1 nF range and load | 1.23 | 1.49 | 1.79 | ≥ 0.6 | MHz | extracted core |  |
-| pm_500p | Phase margin, 500 pF range and load | 68.7 | 82.1 | 89.2 | ≥ 55 | deg | extracted core |  |
-| pm_1n | Phase margin, 1 nF range and load | 72.0 | 83.2 | 89.4 | ≥ 55 | deg | extracted core |  |
-| gain_500p | Open-loop DC gain, output at 0.9 V, 500 pF range | 117 | 122 | 123 | ≥ 85 | dB | extracted core |  |
-| gain_1n | Open-loop DC gain, output at 0.9 V, 1 nF range | 117 | 122 | 123 | ≥ 85 | dB | extracted core |  |
-| stable_500p | Output peak-to-peak over the last 1 us of each settled level, 500 pF range and load | 1e-08 | 9.53e-06 | 7.42e-05 | ≤ 0.5 | mV | extracted core |  |
-| stable_1n | Output peak-to-peak over the last 1 us after wake-up, 1 nF range and load | 1e-08 | 7e-08 | 7e-08 | ≤ 0.5 | mV | extracted core |  |
-| wake_1n | Wake-up from power-down to 1% of 0.9 V, output from 0 V, 1 nF range and load | 0.940 | 1.09 | 1.34 | ≤ 20 | us | extracted core |  |
-| settle_up | 1% settling of a 0.8 V to 1.3 V step, 500 pF range and load | 1.17 | 1.39 | 1.66 | ≤ 3 | us | extracted core |  |
-| settle_down | 1% settling of a 1.3 V to 0.8 V step, 500 pF range and load | 1.27 | 1.30 | 1.56 | ≤ 3 | us | extracted core |  |
+| ugb_500p | Unity-gain bandwidth, 500 pF range and load | 1.23 | 1.50 | 1.83 | ≥ 1 | MHz | extracted core |  |
+| ugb_1n | Unity-gain bandwidth, 1 nF range and load | 1.19 | 1.45 | 1.74 | ≥ 0.6 | MHz | extracted core |  |
+| pm_500p | Phase margin, 500 pF range and load | 69.1 | 81.4 | 87.3 | ≥ 55 | deg | extracted core |  |
+| pm_1n | Phase margin, 1 nF range and load | 72.1 | 82.5 | 87.6 | ≥ 55 | deg | extracted core |  |
+| gain_500p | Open-loop DC gain, output at 0.9 V, 500 pF range | 116 | 122 | 123 | ≥ 85 | dB | extracted core |  |
+| gain_1n | Open-loop DC gain, output at 0.9 V, 1 nF range | 116 | 122 | 123 | ≥ 85 | dB | extracted core |  |
+| stable_500p | Output peak-to-peak over the last 1 us of each settled level, 500 pF range and load | 3.2e-06 | 0.000116 | 0.000116 | ≤ 0.5 | mV | extracted core |  |
+| stable_1n | Output peak-to-peak over the last 1 us after wake-up, 1 nF range and load | 4e-08 | 4.3e-07 | 1.87e-06 | ≤ 0.5 | mV | extracted core |  |
+| wake_1n | Wake-up from power-down to 1% of 0.9 V, output from 0 V, 1 nF range and load | 1.07 | 1.21 | 1.53 | ≤ 20 | us | extracted core |  |
+| settle_up | 1% settling of a 0.8 V to 1.3 V step, 500 pF range and load | 1.09 | 1.36 | 1.62 | ≤ 3 | us | extracted core |  |
+| settle_down | 1% settling of a 1.3 V to 0.8 V step, 500 pF range and load | 1.15 | 1.30 | 1.56 | ≤ 3 | us | extracted core |  |
 | input_range | Lowest input that the buffer follows within 5 mV | 0.600 | 0.600 | 0.600 | ≤ 0.8 | V | extracted core |  |
-| pd_current | Supply current in power-down at 85 C, both ranges | 0.0047 | 0.0307 / 0.0307 | 0.216 | ≤ 1 | uA | extracted core |  |
-| pd_output | Output pin current in power-down at 85 C, both ranges, line held at 0 V and at 1.3 V | 0.0019 | 0.0117 / 0.0117 | 0.0689 | ≤ 1 | uA | extracted core |  |
-| active_current | Active supply current, 1 nF range, settled at 0.9 V | 186 | 186 | 186 | ≤ 1000 | uA | extracted core | tt |
-| function_tt | Whole buffer from power-down, largest settled error against the input, both ranges, typical | 0.267 | 0.269 / 0.267 | 0.269 | ≤ 5 | mV | extracted core |  |
-| function | Whole buffer from power-down, largest settled error against the input, both ranges | 0.211 | 0.269 / 0.267 | 0.394 | ≤ 5 | mV | extracted core |  |
-| model_settling | Model against transistors, 1% settling time, worse of both step directions | 2.79 | 8.59 | 9.06 | ≤ 15 | % | model against extracted core |  |
-| noise_10k | Input-referred noise at 10 kHz, from .noise | 41.4 | 45.8 | 52.0 | ≤ 60 | nV/rtHz | extracted core | stretch |
-| offset_sigma | Untrimmed input offset, sigma of 30 mismatch samples | 1.78 | 1.78 | 1.78 | ≤ 2 | mV | extracted core | tt, sigma of 30 samples, stretch |
+| pd_current | Supply current in power-down at 85 C, both ranges | 0.0048 | 0.0314 / 0.0314 | 0.220 | ≤ 1 | uA | extracted core |  |
+| pd_output | Output pin current in power-down at 85 C, both ranges, line held at 0 V and at 1.3 V | 0.0020 | 0.0120 / 0.0120 | 0.0700 | ≤ 1 | uA | extracted core |  |
+| active_current | Active supply current, 1 nF range, settled at 0.9 V | 191 | 191 | 191 | ≤ 1000 | uA | extracted core | tt |
+| function_tt | Whole buffer from power-down, largest settled error against the input, both ranges, typical | 0.241 | 0.244 / 0.241 | 0.244 | ≤ 5 | mV | extracted core |  |
+| function | Whole buffer from power-down, largest settled error against the input, both ranges | 0.190 | 0.244 / 0.241 | 0.358 | ≤ 5 | mV | extracted core |  |
+| model_settling | Model against transistors, 1% settling time, worse of both step directions | 5.61 | 7.83 | 11.8 | ≤ 15 | % | model against extracted core |  |
+| noise_10k | Input-referred noise at 10 kHz, from .noise | 41.7 | 46.0 | 52.3 | ≤ 60 | nV/rtHz | extracted core | stretch |
+| offset_sigma | Untrimmed input offset, sigma of 30 mismatch samples | 1.04 | 1.04 | 1.04 | ≤ 2 | mV | extracted core | tt, sigma of 30 samples, stretch |
 | out_headroom_p | Room under the PMOS class-AB stack (vdd less the source-gate voltages of MP and the floating PMOS) | 0.215 | 0.707 / 0.707 | 1.24 | ≥ 0.15 | V | extracted core | project row |
 | out_headroom_n | Room over the NMOS class-AB stack (vdd less the gate-source voltages of MN and the floating NMOS) | 0.300 | 0.576 / 0.576 | 0.872 | ≥ 0.15 | V | extracted core | project row |
-| out_gate_gap | gp above gn at the quiescent point | 0.348 | 0.727 / 0.723 | 1.13 | ≥ 0.15 | V | extracted core | project row |
-| out_quiescent_p | MP quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 44.8 | 59.7 / 123 | 143 | ≥ 30, ≤ 400 | uA | extracted core | project row |
-| out_quiescent_n | MN quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 40.4 | 54.3 / 111 | 143 | ≥ 30, ≤ 400 | uA | extracted core | project row |
+| out_gate_gap | gp above gn at the quiescent point | 0.348 | 0.728 / 0.724 | 1.13 | ≥ 0.15 | V | extracted core | project row |
+| out_quiescent_p | MP quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 44.6 | 59.4 / 122 | 142 | ≥ 30, ≤ 400 | uA | extracted core | project row |
+| out_quiescent_n | MN quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 40.1 | 54.0 / 111 | 142 | ≥ 30, ≤ 400 | uA | extracted core | project row |
 | ra_value | Ra's channel resistance from a replica at vra with 1 mV across it, inside the span where the macromodel keeps the inner loop damped | 45.0 | 51.0 | 68.6 | ≥ 30, ≤ 90 | kOhm | extracted core | project row |
-| loop_break | Gain against fb and against the source agree at 0.1 Hz, where the 1 TH and 1 F break is transparent | 2.62e-05 | 2.62e-05 | 2.62e-05 | ≤ 0.1 | dB | extracted core | tt range_1n=0, project row |
-| out_quiescent_p_mismatch | MP quiescent current in each of 30 mismatch samples | 38.2 | – | 143 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
-| out_quiescent_n_mismatch | MN quiescent current in each of 30 mismatch samples | 33.7 | – | 143 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
-| pm_500p_mismatch | Phase margin, 500 pF range, in each of 30 mismatch samples | 62.4 | – | 74.9 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| pm_1n_mismatch | Phase margin, 1 nF range, in each of 30 mismatch samples | 66.9 | – | 77.7 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| range_change_active | Settled error against the input 10 us after each edge of the range pin, changed while active, 500 pF line | 0.201 | 0.256 | 0.377 | ≤ 5 | mV | extracted core | project row |
-| model_ugb_500p | Unity-gain bandwidth into 500 pF from the model, at the loop bench's 0.9 V | 1.26 | 1.54 | 1.86 | ≥ 1 | MHz | model | project row |
-| stable_500p_mismatch | Output ripple after each settle step, 500 pF, in each of 30 mismatch samples | 2e-08 | – | 0.000304 | ≤ 0.5 | mV | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| loop_break | Gain against fb and against the source agree at 0.1 Hz, where the 1 TH and 1 F break is transparent | 2.61e-05 | 2.61e-05 | 2.61e-05 | ≤ 0.1 | dB | extracted core | tt range_1n=0, project row |
+| out_quiescent_p_mismatch | MP quiescent current in each of 30 mismatch samples | 39.0 | – | 143 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| out_quiescent_n_mismatch | MN quiescent current in each of 30 mismatch samples | 33.5 | – | 145 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| pm_500p_mismatch | Phase margin, 500 pF range, in each of 30 mismatch samples | 67.0 | – | 75.0 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| pm_1n_mismatch | Phase margin, 1 nF range, in each of 30 mismatch samples | 70.3 | – | 77.2 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| range_change_active | Settled error against the input 10 us after each edge of the range pin, changed while active, 500 pF line | 0.181 | 0.231 | 0.341 | ≤ 5 | mV | extracted core | project row |
+| model_ugb_500p | Unity-gain bandwidth into 500 pF from the model, at the loop bench's 0.9 V | 1.25 | 1.53 | 1.87 | ≥ 1 | MHz | model | project row |
+| stable_500p_mismatch | Output ripple after each settle step, 500 pF, in each of 30 mismatch samples | 1.4e-06 | – | 0.000336 | ≤ 0.5 | mV | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| settle_down_reversal | Largest rise of the output above its running minimum from the falling edge to 1% settling, 500 pF range and load | 0 | 1.13 | 4.20 | ≤ 1 | mV | extracted core | project row |
+| trim_range | Offset moved by the trim from code 128 to either end code, the smaller of the two | 11.1 | 12.6 | 14.3 | ≥ 10 | mV | extracted core | project row |
+| trim_step | Largest offset step across the major carries (63 to 64, 127 to 128, 191 to 192) | 0.0551 | 0.0645 | 0.0924 | ≤ 0.15 | mV | extracted core | project row |
+| trim_step_positive | Smallest offset step across the major carries; positive, so that the trim is monotonic there | 0.0525 | 0.0628 | 0.0909 | ≥ 0.01 | mV | extracted core | project row |
+| trim_lsb | Mean offset step from code 0 to code 255, the plan's step budget | 0.0870 | 0.0991 | 0.112 | ≤ 0.1 | mV | extracted core | project row |
+| calsw_fb_ron | On-resistance from the fb pin to the input device's gate, inputs from 0.8 V to 1.3 V, the largest | 0.447 | 0.719 | 1.87 | ≤ 3 | kOhm | extracted core | project row |
+| calsw_inp_ron | On-resistance from inp to the input device's gate during a decision, inputs from 0.8 V to 1.3 V, the largest | 0.447 | 0.719 | 1.87 | ≤ 3 | kOhm | extracted core | project row |
+| fold1_load | Wiring on fold1, at most 50 fF above the 55.1 fF of the core before the trim DAC | 65.9 | 65.9 | 65.9 | ≤ 105 | fF | extracted core | tt, project row |
+| fold2_load | Wiring on fold2, at most 50 fF above the 53.0 fF of the core before the trim DAC | 63.9 | 63.9 | 63.9 | ≤ 103 | fF | extracted core | tt, project row |
+| cmp_load | Largest wiring from the comparator's nets to any node of the amplifier other than out, the rails and the control pins | 0.415 | 0.415 | 0.415 | ≤ 5 | fF | extracted core | tt, project row |
+| trimmed_offset | Offset left after the rounding search, in each of 30 mismatch samples | 0.000379 | – | 0.126 | ≤ 0.15 | mV | extracted core | 30 samples at each of 3 corners and ranges, project row |
+| cal_decisions | Decisions read from cmp that differ from the closed-loop sign at a trial code leaving half a step or more, input at 0.9 V: the search from the MSB, the codes that bracket zero and their neighbours, and the end codes; misses inside half a step are printed apart | 0 | 0 | 0 | ≤ 0 |  | extracted core | project row |
+| cal_decisions_high | Decisions read from cmp against the closed-loop sign at a trial code leaving half a step or more, input at 1.3 V | 0 | – | 0 | ≤ 0 |  | extracted core | project row |
 
 Peak supply current after the power-down pin falls, 1 nF range and load, line from 0 V (wake bench, extracted core):
 
 | Corner | Peak (mA) |
 |---|---|
-| tt | 5.83 |
-| ss_cold | 4.94 |
-| ss_hot | 4.40 |
-| ff_cold | 7.14 |
-| ff_hot | 5.74 |
-| ss_cold_lowrc | 5.20 |
-| ff_hot_lowv | 5.20 |
-| ff_cold_highrc | 6.34 |
+| tt | 7.63 |
+| ss_cold | 5.55 |
+| ss_hot | 5.33 |
+| ff_cold | 9.98 |
+| ff_hot | 8.17 |
+| ss_cold_lowrc | 5.64 |
+| ff_hot_lowv | 6.54 |
+| ff_cold_highrc | 9.38 |
 
 Range pin changed while active, 500 pF line, input at 0.9 V: the output's largest excursion from the input after each edge, and its mean error over the last microsecond before the next (range bench, extracted core):
 
 | Corner | 0 to 1: high, low (mV) | settled (mV) | 1 to 0: high, low (mV) | settled (mV) |
 |---|---|---|---|---|
-| tt | 5.43, -7.81 | -0.254 | 5.57, -4.80 | -0.256 |
-| ss_cold | 7.14, -14.9 | -0.199 | 7.74, -4.32 | -0.202 |
-| ss_hot | 4.77, -8.86 | -0.372 | 7.02, -5.08 | -0.377 |
-| ff_cold | 5.57, -6.57 | -0.200 | 4.92, -4.94 | -0.201 |
-| ff_hot | 3.74, -3.75 | -0.224 | 5.74, -5.12 | -0.227 |
-| ss_cold_lowrc | 8.22, -14.7 | -0.199 | 7.74, -5.29 | -0.202 |
-| ff_hot_lowv | 3.99, -4.02 | -0.202 | 5.30, -4.78 | -0.205 |
-| ff_cold_highrc | 5.06, -6.71 | -0.200 | 5.02, -4.29 | -0.201 |
+| tt | 9.40, -9.12 | -0.228 | 5.88, -6.40 | -0.231 |
+| ss_cold | 14.1, -17.3 | -0.179 | 9.96, -7.19 | -0.181 |
+| ss_hot | 9.57, -11.0 | -0.336 | 8.08, -7.69 | -0.341 |
+| ff_cold | 9.27, -7.85 | -0.181 | 4.80, -5.79 | -0.183 |
+| ff_hot | 6.06, -5.00 | -0.213 | 5.50, -6.00 | -0.217 |
+| ss_cold_lowrc | 15.1, -17.0 | -0.179 | 9.95, -8.69 | -0.181 |
+| ff_hot_lowv | 6.36, -5.29 | -0.189 | 5.48, -6.05 | -0.192 |
+| ff_cold_highrc | 8.85, -8.07 | -0.181 | 4.90, -5.21 | -0.183 |
 
 The model against the transistors, 500 pF range (model bench; loop figures at 0.9 V, the model's settling from its own large-signal step, the transistors' from the settle bench's step on the extracted core):
 
 | Corner | UGB (MHz) model, transistors | PM (deg) model, transistors | Up (us) model, transistors | Down (us) model, transistors | Error (%) |
 |---|---|---|---|---|---|
-| tt | 1.54, 1.54 | 82.8, 82.1 | 1.40, 1.39 | 1.41, 1.30 | 8.59 |
-| ss_cold | 1.41, 1.42 | 80.8, 80.2 | 1.65, 1.65 | 1.66, 1.56 | 6.47 |
-| ss_hot | 1.26, 1.27 | 83.2, 82.6 | 1.70, 1.66 | 1.62, 1.50 | 7.94 |
-| ff_cold | 1.86, 1.87 | 82.5, 81.6 | 1.22, 1.17 | 1.22, 1.28 | 4.43 |
-| ff_hot | 1.55, 1.55 | 77.7, 76.7 | 1.41, 1.39 | 1.41, 1.33 | 5.97 |
-| ss_cold_lowrc | 1.84, 1.84 | 69.5, 68.7 | 1.35, 1.26 | 1.34, 1.27 | 6.66 |
-| ff_hot_lowv | 1.52, 1.52 | 72.3, 71.3 | 1.49, 1.46 | 1.50, 1.46 | 2.79 |
-| ff_cold_highrc | 1.42, 1.42 | 89.8, 89.2 | 1.53, 1.51 | 1.53, 1.41 | 9.06 |
+| tt | 1.53, 1.50 | 81.7, 81.4 | 1.38, 1.36 | 1.40, 1.30 | 7.83 |
+| ss_cold | 1.41, 1.39 | 81.7, 81.1 | 1.62, 1.62 | 1.64, 1.56 | 5.61 |
+| ss_hot | 1.25, 1.23 | 82.7, 82.2 | 1.67, 1.62 | 1.63, 1.48 | 9.59 |
+| ff_cold | 1.85, 1.81 | 80.5, 80.3 | 1.19, 1.09 | 1.20, 1.15 | 9.17 |
+| ff_hot | 1.56, 1.52 | 74.1, 73.8 | 1.38, 1.24 | 1.41, 1.35 | 11.8 |
+| ss_cold_lowrc | 1.87, 1.83 | 71.0, 70.7 | 1.31, 1.22 | 1.32, 1.27 | 7.90 |
+| ff_hot_lowv | 1.54, 1.50 | 69.3, 69.1 | 1.48, 1.40 | 1.52, 1.46 | 5.66 |
+| ff_cold_highrc | 1.41, 1.39 | 87.8, 87.3 | 1.49, 1.47 | 1.52, 1.41 | 8.16 |
 <!-- characteristics: end -->
 
 ## Typical curves
@@ -165,11 +178,28 @@ Untrimmed input offset over 30 mismatch samples at tt:
 
 ## Power-down and wake-up
 
-With pd high, the bias switches off every mirror, the core clamps v1, d, gp and gn so that neither output device conducts, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and the output slews from wherever the line was left. The wake bench starts the line at 0 V, which is the longest slew that you can meet. The supply current peaks at 4.4 mA to 7.1 mA over the corners while the output charges the line, as the table in the characteristics section shows, and it falls back to the active current once the output has settled.
+With pd high, the bias switches off every mirror, the core clamps v1, d, gp and gn so that neither output device conducts, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and the output slews from wherever the line was left. The wake bench starts the line at 0 V, which is the longest slew that you can meet. The supply current peaks at 5.3 mA to 10.0 mA over the corners while the output charges the line, as the table in the characteristics section shows, and it falls back to the active current once the output has settled.
 
 ## Changing range while active
 
-The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by up to 15 mV (at the slow, cold corners) and is back at its settled error well before the next edge, 10 us later, which the project row range_change_active holds under 5 mV. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps only 54.9 deg to 59.2 deg of margin over the locked corners (the load sweep), and no row of the specification covers it.
+The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by up to 17 mV (at the slow, cold corners) and is back at its settled error well before the next edge, 10 us later, which the project row range_change_active holds under 5 mV. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps only 54.9 deg to 59.2 deg of margin over the locked corners (the load sweep), and no row of the specification covers it.
+
+## Offset trim
+
+The trim moves the input offset with an 8-bit current DAC in stage 1. Each of its binary weights is always on and steered to one of stage 1's folding nodes or the other, each through a cascode, so that only the difference between the nodes moves with the code. Code 128 (trim7 high, the rest low) is the untrimmed state, and every other figure in this datasheet is taken there. A higher code lowers the offset. The calibration runs bit by bit from the MSB: with the code set and decide and azero low, the loop settles for about 3 us; decide then rises, which moves the fb device's gate from fb to inp and opens the loop; azero falls 0.25 us later; at the end of a window of up to 4 us (3 us in the figures below), cmp tells whether out rose, that is, whether the offset at that code is positive, and the bit is kept if it is. azero must fall while decide is high, or at most 150 ns before it rises, or the comparator's clamps return and its stored zero is lost. The logic that runs this search is not yet part of the block.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Range from code 128 to either end code | at least 10 mV | 11.08 mV | ss_cold |
+| Largest step across the major carries | at most 0.15 mV | 0.092 mV | ff_hot |
+| Mean step, code 0 to code 255 | at most 0.1 mV (plan) | 0.112 mV, open | ff_hot |
+| Offset left by the rounding search, 30 samples at tt, ss_hot and ff_cold | at most 0.15 mV | 0.126 mV | ss_hot |
+| Decisions against the closed-loop sign, half a step or more | none wrong | none wrong | every corner, and inp at 1.3 V at ss_cold |
+| Calibration switch on-resistance, inputs 0.8 V to 1.3 V | at most 3 kOhm | 1.87 kOhm | ss_cold |
+
+These figures come from the sign-off run of the commit that adds this section, on the extracted core with the bias as schematic. In 72 of the 90 trimmed samples the offset left is under 0.05 mV. The mean step follows absolute temperature, because gm1 in weak inversion is the bias current over n kT/q while the DAC's current follows the bias current, so the plan's 0.1 mV budget is missed at the hot corners while the range holds 10 mV in the cold (doc/notes/trim-dac.md). The eight decisions of a calibration take 48.8 us with these timings, and the line moves by up to 370 mV during the first decisions of a part, because the open loop integrates the whole offset. The input noise at 10 kHz rises away from code 128, to 55 nV/rtHz at codes 88 and 168 and 74 nV/rtHz at the end codes (ss_hot, a hand run of the noise deck), because more of the DAC's correlated reference noise then reaches one folding node. `make trim-sweep` records all 256 codes at tt, ff_cold and ss_hot with their DNL and INL in doc/trim-sweep.md.
+
+![Trim DAC DNL and INL](plots/trim_sweep.png)
 
 ## The model
 
@@ -187,7 +217,7 @@ The model also serves the load sweep from 100 pF to 2 nF in both ranges at the f
 
 ## Layout
 
-The drawn core measures 516.7 um by 84.3 um (43,555 um²). Stage 1 sits at the input end in a p-tap guard ring, the output devices at the other end, and the MIM arrays for Cm and Ca stand apart on the right. The bias stays a schematic. `signoff run signoff/osalume_core.toml` checks DRC in KLayout and Magic, LVS by Magic and Netgen, and the bandwidth row on the extraction at three corners.
+The drawn core measures 1239.6 um by 89.9 um (111,440 um²). The comparator and its capacitors sit at the left end, then the trim DAC, then stage 1 in a p-tap guard ring under its folding sources with the calibration switches beside the input pair, then the later stages and the output devices, and the MIM arrays for Cm and Ca stand apart on the right. The bias stays a schematic. `signoff run signoff/osalume_core.toml` checks DRC in KLayout and Magic, LVS by Magic and Netgen, and the bandwidth row on the extraction at three corners.
 
 ![Core layout](osalume_core_layout.png)
 
@@ -199,3 +229,5 @@ The drawn core measures 516.7 um by 84.3 um (43,555 um²). Stage 1 sits at the i
 - Noise is from .noise at 10 kHz and as a spectrum. No transient noise was run.
 - Loads other than 500 pF and 1 nF are covered only by the model's load sweep and its transistor spot checks, at the five locked corners and not at the three crossings.
 - Changing range while the input steps, and a range pin that is not at a rail, were not simulated.
+- The trim logic is not built, so no calibration has been run with it. The calibration bench drives decide and azero itself, without mismatch.
+- The slope-reversal row of the falling step (settle_down_reversal) is met on the schematic but not on the extracted core, where the step ends in an undershoot that rings back near 4 MHz at six of the eight corners (4.2 mV at ff_cold).

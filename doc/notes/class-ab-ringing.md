@@ -35,7 +35,7 @@ The benches loop, settle, wake, oppoint, noise and pd, then inrange, buffer and 
 
 ## The extracted core
 
-With the new devices added to the floorplan (LVS clean), the extracted core no longer shows the staircase, and gn's ringing during slewing fell from 292 mV to 46 mV peak-to-peak at tt. reversal_mv is still 14 mV to 29 mV (6.8 mV to 33 mV before), so the row is pending there. After slewing, the output undershoots by 13 mV to 22 mV and rings back near 4 MHz, and the rising step overshoots by 3 mV to 8 mV. Before the change, the extracted loop crossed -180 deg at 4 MHz to 5.6 MHz with 8.1 dB to 12.2 dB of gain margin, and its closed-loop response peaked by 4.1 dB to 5.5 dB near 4 MHz, against about 2.5 dB near 6 MHz on the schematic. That peaking belongs to the drawn core's small-signal loop, not to the class-AB control, and the phase-margin rows do not see it.
+With the new devices in the floorplan (LVS clean), the extracted core no longer shows the staircase, and gn's ringing during slewing fell from 292 mV to 46 mV peak-to-peak at tt on its first extraction. On the layout of the commit that adds the trim, reversal_mv from the sign-off run is 1.14 mV (tt), 0.66 mV (ss_cold), 0 (ss_hot), 4.18 mV (ff_cold), 2.89 mV (ff_hot), 3.34 mV (ss_cold_lowrc), 1.58 mV (ff_hot_lowv) and 1.40 mV (ff_cold_highrc), so the row is met at two corners and stays on the pending list. Before the change it was 6.8 mV to 33 mV on the extracted core. What is left is an undershoot after slewing that rings back near 4 MHz. Before the change, the extracted loop crossed -180 deg at 4 MHz to 5.6 MHz with 8.1 dB to 12.2 dB of gain margin, and its closed-loop response peaked by 4.1 dB to 5.5 dB near 4 MHz, against about 2.5 dB near 6 MHz on the schematic. That peaking belongs to the drawn core's small-signal loop, not to the class-AB control, and the phase-margin rows do not see it. The worst phase margin of that run is 69.1 deg (500 pF, ff_hot_lowv) and 72.1 deg (1 nF).
 
 Note that the split trades gain margin for phase margin on the extracted core. The worst phase margin rose from 60.8 deg to 64.0 deg (500 pF range), but the gain margin fell to 6.8 dB to 9.1 dB and the peaking rose by 0.6 dB to 1.1 dB. On the schematic the gain margin fell by up to 2.7 dB (worst 13.1 dB). Keeping gp's RC whole and giving gn only 1.25 pF with four Ra units in series removed the ringing on the schematic as well, and left the extracted gain margin within 1 dB of its old value, but cost 2.5 deg of phase margin there (58.3 deg at ss_cold_lowrc).
 

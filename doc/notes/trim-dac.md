@@ -14,14 +14,14 @@ The LSB is about 3.1 nA, so a step moves the difference between the folding node
 
 ## Measured
 
-These figures are from the extracted core with the bias as schematic, from `signoff sim signoff/osalume.toml trim` at the eight corners and `signoff sim signoff/osalume.toml foldload`, on the layout of the commit that adds this note. `make trim-sweep` records every code at tt, ff_cold and ss_hot in doc/trim-sweep.md.
+These figures are from the extracted core with the bias as schematic, from `signoff sim signoff/osalume.toml trim` at the eight corners and `signoff sim signoff/osalume.toml foldload`, on the layout of the commit that adds the trim. `make trim-sweep` records every code at tt, ff_cold and ss_hot in doc/trim-sweep.md.
 
 | Figure | Worst | Where | Budget or row |
 |---|---|---|---|
 | Range from code 128 to either end code | 11.08 mV | ss_cold | at least 10 mV (trim_range) |
 | Largest step across the major carries | 0.092 mV | ff_hot | at most 0.15 mV (trim_step) |
 | Mean step from code 0 to code 255 | 0.112 mV | ff_hot | at most 0.1 mV, the plan's budget (trim_lsb, open) |
-| Wiring on fold1 and fold2 | 53.8 fF, 49.6 fF | every corner | at most 50 fF above the core before the DAC, 55.1 fF and 53.0 fF |
+| Wiring on fold1 and fold2 | 65.9 fF, 63.9 fF | every corner | at most 50 fF above the core before the DAC, 55.1 fF and 53.0 fF |
 | Input noise at 10 kHz, code 128 / codes 88 to 168 / end codes | 52.3 / 55.0 / 74.4 nV/rtHz | ss_hot | at most 60 nV/rtHz, taken at code 128 (noise_10k) |
 
 The noise at codes other than 128 comes from `build/endnoise`, a copy of the noise bench's deck at ss_hot with the code pins changed by hand, and is not a sign-off run. At code 128 the reference chain's noise reaches both folding nodes equally and cancels. Towards an end code more of the DAC's current, and so more of that correlated noise, goes to one node. Within 40 codes of mid-scale, which covers more than two sigma of the untrimmed offset, the noise stays under 55 nV/rtHz.
@@ -47,7 +47,7 @@ The noise at codes other than 128 comes from `build/endnoise`, a copy of the noi
 | Bit 0 and the termination moved next to the switches | 93 | 349 | 61.4 | 53.5 |
 | Lower-bit switches between the lower and upper units | 104 | 257 | 62.1 | 57.1 |
 
-Layout could not go further, because each 4/4 um unit carries about 4.7 fF of its own bar and drop wiring, and at code 128 the 28 units of bits 6 to 0 all hang on fold2. The fix was in the circuit. Each bus now reaches its folding node through a cascode on pc, so the folding node sees only the cascode's drain, and the bus's wiring is divided by the cascode's gain. With the bus about 90 mV above its folding node at ss_cold, the cascode stays saturated at code 128, and at the end codes the units keep 150 mV across them. A 3 um long cascode left the units too little and cut the range at ss_cold to 9.5 mV. With the cascodes the folding nodes carry 53.8 fF and 49.6 fF, and the phase margin at ss_cold_lowrc is 65.9 deg for 500 pF and 69.1 deg for 1 nF, with a least of 58.8 deg and 63.1 deg over 30 mismatch samples.
+Layout could not go further, because each 4/4 um unit carries about 4.7 fF of its own bar and drop wiring, and at code 128 the 28 units of bits 6 to 0 all hang on fold2. The fix was in the circuit. Each bus now reaches its folding node through a cascode on pc, so the folding node sees only the cascode's drain, and the bus's wiring is divided by the cascode's gain. With the bus about 90 mV above its folding node at ss_cold, the cascode stays saturated at code 128, and at the end codes the units keep 150 mV across them. A 3 um long cascode left the units too little and cut the range at ss_cold to 9.5 mV. With the cascodes the folding nodes carried 53.8 fF and 49.6 fF, and the phase margin at ss_cold_lowrc was 65.9 deg for 500 pF and 69.1 deg for 1 nF, with a least of 58.8 deg and 63.1 deg over 30 mismatch samples. The comparator, the grouped tracks and the class-AB repair that followed leave the folding nodes at 65.9 fF and 63.9 fF, and the sign-off run's least phase margin at 69.1 deg (500 pF) and 72.1 deg (1 nF), with 67.0 deg and 70.3 deg over 30 mismatch samples.
 
 ## The step budget
 
