@@ -167,10 +167,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header = blocks_environment("SIGNOFF_HEADER")
-        netlist = blocks_environment("SIGNOFF_NETLIST")
-        directory = blocks_environment("SIGNOFF_DIR")
-        high = float(blocks_environment("SIGNOFF_VDD"))
+        header = blocks.signoff_environment("SIGNOFF_HEADER")
+        netlist = blocks.signoff_environment("SIGNOFF_NETLIST")
+        directory = blocks.signoff_environment("SIGNOFF_DIR")
+        high = float(blocks.signoff_environment("SIGNOFF_VDD"))
 
         # Find the closed-loop sign at each trial code
         print("calibrate: closed-loop search", file=sys.stderr)
@@ -206,13 +206,6 @@ def main(argv=None):
     print(f"residual_plus_mv = {trials[final]:.6g}")
     print(f"residual_minus_mv = {trials[below]:.6g}")
     return 0
-
-
-def blocks_environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise CalibrationError(f"{name} is not set; run this through signoff")
-    return value
 
 
 if __name__ == "__main__":

@@ -6,8 +6,10 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import blocks  # noqa: E402
+import net_caps  # noqa: E402
 
 LEVELS = [0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
 PROBE = 1e-6
@@ -20,16 +22,9 @@ def switches(netlist_path):
     text = open(netlist_path).read()
     if re.search(r"^\.subckt\s+osalume_calsw\b", text, re.M | re.I):
         return text, "osalume_calsw"
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "osalume_core"
-        elif words[:1] and words[0].lower() == ".ends":
-            inside = False
-        elif inside and words and words[0][0] in "Xx" and len(words) > 5:
-            if "fbg" in (words[1], words[3]) or words[1] == "xs_decideb":
-                lines.append(line)
+    lines = [line for line, words in net_caps.subckt_words(netlist_path)
+             if words[0][0] in "Xx" and len(words) > 5
+             and ("fbg" in (words[1], words[3]) or words[1] == "xs_decideb")]
     if len(lines) != 10:
         raise blocks.BlockError(f"{netlist_path} has {len(lines)} calibration-switch devices, not 10")
     return "\n".join([".subckt calsw_drawn vdd vss fb inp fbg decide"] + lines + [".ends calsw_drawn"]), \
@@ -63,12 +58,11 @@ xs vdd 0 fb inp fbg decide {name}
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = os.environ["SIGNOFF_DIR"]
-        high = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"calsw: {missing} is not set; run this through signoff", file=sys.stderr)
+        header, netlist, directory = (blocks.signoff_environment(name) for name in
+                                      ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        high = float(blocks.signoff_environment("SIGNOFF_VDD"))
+    except blocks.BlockError as error:
+        print(f"calsw: {error}", file=sys.stderr)
         return 1
 
     # Run the two sides over the input range

@@ -21,13 +21,6 @@ REST = 0.9
 LINE = 500e-12
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise blocks.BlockError(f"{name} is not set; run this through signoff")
-    return value
-
-
 def build_models(directory, header, netlist, range_1n, line):
     """The buffer linearised at the loop bench's rest level, and at the final level
     of each step direction."""
@@ -78,9 +71,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        directory = environment("SIGNOFF_DIR")
+        header = blocks.signoff_environment("SIGNOFF_HEADER")
+        netlist = blocks.signoff_environment("SIGNOFF_NETLIST")
+        directory = blocks.signoff_environment("SIGNOFF_DIR")
         range_1n = int(float(os.environ.get("SIGNOFF_RANGE_1N", "0")))
         if range_1n:
             raise blocks.BlockError("the settle step runs in the 500 pF range only")

@@ -135,6 +135,14 @@ print i(vline)
     return text
 
 
+def signoff_environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"{name} is not set; run this through signoff")
+    return value
+
+
 def run_deck(directory, name, text):
     path = os.path.join(directory, name + ".sp")
     with open(path, "w") as handle:

@@ -33,18 +33,24 @@ def farads(text):
     return float(number.group(0)) * SCALE.get(rest[:1], 1.0)
 
 
-def capacitors(path, cell=CELL):
-    """Each capacitor of the cell's subcircuit as (first net, second net, fF)."""
+def subckt_words(path, cell=CELL):
+    """Each line of the cell's subcircuit as (line, its words), the .subckt and .ends
+    lines left out."""
     inside = False
     for line in open(path):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
-            continue
-        if words and words[0].lower() == ".ends":
+        elif words and words[0].lower() == ".ends":
             inside = False
-            continue
-        if inside and words and words[0].upper().startswith("C") and len(words) >= 4:
+        elif inside and words:
+            yield line.rstrip("\n"), words
+
+
+def capacitors(path, cell=CELL):
+    """Each capacitor of the cell's subcircuit as (first net, second net, fF)."""
+    for _, words in subckt_words(path, cell):
+        if words[0].upper().startswith("C") and len(words) >= 4:
             yield words[1], words[2], farads(words[3]) * 1e15
 
 
