@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T11. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7 and T1 to T11 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7 and T1 to T12 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - E7
      - During the falling settle step at tt, d drops far enough to cut FF1 off while stage 1 slews, and gp and gn ring at about 5 MHz until d returns (found by comparing the model's step with the transistors').
      - minor
-     - The floating NMOS turns off while the output sinks, which leaves gn without damping. Ra and Ca are now split between gp and gn, and a keeper on d holds FF1 on while stage 1 slews, so that FF1 no longer steps back on into gn (note on class-AB ringing). On the schematic the falling step no longer turns back (worst 0.33 mV, ff_cold). On the extracted core the staircase is gone, but the step still ends in an undershoot of up to 22 mV, so the row is pending there.
+     - The floating NMOS turns off while the output sinks, which leaves gn without damping. Ra and Ca are now split between gp and gn, and a keeper on d holds FF1 on while stage 1 slews, so that FF1 no longer steps back on into gn (note on class-AB ringing). On the schematic the falling step no longer turns back (worst 0.33 mV, ff_cold). On the extracted core the staircase is gone, but the step still ends in an undershoot that rings back near 4 MHz, by up to 4.2 mV (ff_cold). A third attempt, FF1's signal device halved, met the row at every corner but broke model_settling at three corners and was not kept. Halving the drawn wiring on copies of the extracted netlists met the row at every corner, with 9.97 dB (ff_cold) to 12.6 dB of gain margin, so the row stays pending until the core is redrawn as a compact floorplan.
      - settle_down_reversal (reversal_mv of the settle bench), settle_up, settle_down, stable_500p and stable_500p_mismatch; model_settling compares the two steps at every corner.
    * - T1
      - The first plan sized the trim step from a weak-inversion gm1 of 86 uS, while the core's own gm1 is 55 uS to 69 uS, so its 14 nA step would be 0.21 mV to 0.26 mV and a search on the sign would leave a third of parts above 0.15 mV.
@@ -172,3 +172,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - minor
      - No fix. Within 40 codes of mid-scale, more than two sigma of the untrimmed offset, the noise stays under 55 nV/rtHz (a hand run recorded in the note on the trim DAC). noise_10k is taken at code 128.
      - noise_10k at code 128; the hand run is not part of the sign-off configuration.
+   * - T12
+     - In a sign-off run with FF1's signal device halved, a change that was not kept, settle_down_reversal was met at every corner on the extracted core, but the falling step then settled at its first entry into the 1% band, 0.17 us to 0.21 us before the model's step, and model_settling missed at ff_cold, ff_hot and ss_cold_lowrc (17.5% at ff_hot). The model's agreement on that step at the fast corners had rested on the transistors' ring.
+     - minor
+     - No fix yet, and the change was not kept (notes on class-AB ringing and on the model). The model is linearised with the class-AB stage at rest and lags the transistors by about 0.1 us at the fast corners in both directions. A better damped inner loop, which halving the drawn wiring gave on copies of the extracted netlists, or a model that follows the output stage during slewing, must come with any circuit that enters the band on its first approach.
+     - model_settling at every corner; settle_down_reversal stays on the pending list.

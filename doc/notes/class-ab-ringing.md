@@ -39,9 +39,40 @@ With the new devices in the floorplan (LVS clean), the extracted core no longer 
 
 Note that the split trades gain margin for phase margin on the extracted core. The worst phase margin rose from 60.8 deg to 64.0 deg (500 pF range), but the gain margin fell to 6.8 dB to 9.1 dB and the peaking rose by 0.6 dB to 1.1 dB. On the schematic the gain margin fell by up to 2.7 dB (worst 13.1 dB). Keeping gp's RC whole and giving gn only 1.25 pF with four Ra units in series removed the ringing on the schematic as well, and left the extracted gain margin within 1 dB of its old value, but cost 2.5 deg of phase margin there (58.3 deg at ss_cold_lowrc).
 
+## Attempt 3: FF1's signal device halved
+
+FF1's signal device and its range finger were narrowed from 2 um to 1 um (4 um long), the size of stage 1's lower mirror device, so that FF1 steps back into gn with half the current as slewing ends. Everything else was as in the commit that adds this section. The core was drawn again (DRC and LVS clean) and `signoff run signoff/osalume.toml` was run on its extraction.
+
+The row was met at every corner, with reversal_mv at most 0.21 mV (tt) and zero at six corners. The worst phase margin fell from 69.1 deg to 65.0 deg (500 pF, ss_cold_lowrc), the least mismatch sample to 61.0 deg, and the bandwidth at ss_hot from 1.23 MHz to 1.14 MHz. The least class-AB quiescent current under mismatch rose from 33.5 uA to 39.6 uA. Every other row stayed met except one locked row, model_settling, which the change broke at three corners:
+
+| Corner | Model, down (us) | Transistors, down (us) | Error |
+|---|---|---|---|
+| ff_cold | 1.188 | 1.017 | 16.8% |
+| ff_hot | 1.380 | 1.175 | 17.5% |
+| ss_cold_lowrc | 1.302 | 1.116 | 16.7% |
+
+The change was therefore not kept. The waveforms show why it met the row without curing the ring. At ff_cold the output still turns back by about 3 mV near 4 MHz, but now after it has entered the 1% band, where the row no longer looks. The transistors' falling step then settles at its first entry into the band, about 0.17 us before the model's step, whose inner loop is better damped. Any change that keeps the output inside the band after its first entry at ff_cold shortens the transistors' settling in the same way, so this row and model_settling can both be met only where the ring itself is damped.
+
+## Cause: the drawn core's wiring
+
+The settle and loop decks of the sign-off run were run again in ngspice on copies of their extracted netlists, once as drawn and once with every wiring capacitance under 60 fF halved. The plate-to-plate capacitances of the MIM arrays and the few couplings to the rails above 60 fF were kept. Nothing else changed.
+
+| Corner | reversal_mv, as drawn | reversal_mv, wiring halved | Gain margin, as drawn (dB) | Gain margin, wiring halved (dB) |
+|---|---|---|---|---|
+| tt | 1.12 | 0 | 8.7 | 11.1 |
+| ss_cold | 0.62 | 0 | 10.0 | 12.6 |
+| ss_hot | 0 | 0 | 9.7 | 12.0 |
+| ff_cold | 4.23 | 0.09 | 7.6 | 10.0 |
+| ff_hot | 2.87 | 0 | 9.4 | 11.9 |
+| ss_cold_lowrc | 3.28 | 0 | 8.2 | 10.9 |
+| ff_hot_lowv | 1.55 | 0 | 9.7 | 12.3 |
+| ff_cold_highrc | 1.42 | 0 | 9.1 | 11.4 |
+
+The gain margins are read from the 500 pF loop bench's data where its phase first reaches -180 deg. With the wiring halved the phase margin rose by 3 deg to 6 deg at every corner, and the falling step comes into the band without turning back, in 1.13 us at ff_cold against 1.15 us as drawn. The model was not run on these copies. Halving one net at a time moved the gain margin at ff_cold by 0.8 dB (gp), 0.3 dB (v2, d and Ra's middle node m each), 0.1 dB to 0.2 dB (gn and out) and nothing on v1, so no single net sets it. The row therefore stays open on the pending list with its best figure, 4.2 mV at ff_cold on the kept circuit, until the core is redrawn as a compact floorplan whose tracks are a fraction of the one-row drawing's.
+
 ## Runs that were not kept
 
-These what-if runs were made on copies of the bench netlists while the cause was sought, and none went into the schematic.
+These what-if runs were made on copies of the bench netlists while the cause was sought, and none went into the schematic. The first seven were made on the schematic, the last four on the extracted netlists of the settle and loop decks (500 pF range), and their figure is given at ff_cold.
 
 | Change | reversal_mv at tt | Why it was dropped |
 |---|---|---|
@@ -52,3 +83,7 @@ These what-if runs were made on copies of the bench netlists while the cause was
 | Folding sources widened to carry more than the tail | 0.91 mV | Slews faster and rings harder (gn 326 mV peak-to-peak) |
 | Ideal clamp holding d above 0.65 V | 0 | Shows the kick's source, and the keeper is its transistor form |
 | Keeper alone, Ra and Ca left on gp | 0 (0.14 mV at ff_hot) | Meets the row on the schematic, but gp and gn still ring while stage 1 slews |
+| The 1 nF range's idle Ca branch disconnected from gp and gn in the 500 pF range | 3.9 mV (ff_cold) | Gain margin up by 0.2 dB only |
+| Ra's four channels shortened to 1.33 um | 3.7 mV (ff_cold) | Phase margin down by 6 deg to 10 deg, and reversal_mv rose at ff_hot_lowv and ss_cold_lowrc |
+| The floating pair and its stack twins twice as wide | 5.0 mV (ff_cold) | Gain margin unchanged, phase margin down by 2 deg |
+| FF1's signal device three quarters as wide | 3.4 mV (ff_cold) | Met the row at five corners of eight |

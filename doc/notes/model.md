@@ -25,3 +25,9 @@ The transistors' output falls in steps of about 0.2 us during the falling step, 
 ## A pole at 27 GHz under the stage 1 tail fault
 
 The first sign-off run with the planted stage 1 tail fault stopped at ff_hot, where the model found an open-loop pole at +27 GHz and so gave no figure. The capacitances' unequal pairs, read at 1 MHz, can place such a mode far above the 100 MHz where the block simulations end, and near the crossover it acts only as a static gain. Modes above 1 GHz that land in the right half-plane are now reflected into the left half-plane, and the bench prints how many were. A right-half-plane pole below 1 GHz still fails the model. With the fault in place, model_ugb_500p then misses at six of the eight corners (0.63 MHz at ss_hot). After Ra and Ca were split between gp and gn, the same fault left a real mode at +720 MHz at ss_cold and ss_cold_lowrc, seven times the last simulated point, and the model gave no figure there. The band was lowered to 500 MHz, five times that point. A mode there shifts the phase at the crossover by under 0.2 deg, and with the fault the row misses at six corners again (0.62 MHz at ss_hot).
+
+## The falling step at the fast corners
+
+The third attempt on the falling step's slope reversal (note on class-AB ringing) halved FF1's signal device. The transistors' falling step then stayed inside the 1% band after its first entry and settled 0.13 us to 0.17 us sooner, while the model's step hardly moved, so model_settling missed at ff_cold (16.8%), ff_hot (17.5%) and ss_cold_lowrc (16.7%). The model lags the transistors at the fast corners in both directions (8% on the rising step at ff_hot in the same run). Saved inner nodes at ff_hot show why. As slewing starts, gp and gn ring near 7 MHz and gn first rises 0.2 V, twice its level during slewing, so the output falls about 40 mV faster than the model in the first 0.25 us, and as slewing ends the transistors' d returns within about 70 ns while the model's takes about 0.3 us. The model is linearised at the final level with the class-AB stage at rest, and during slewing gp swings 0.15 V in the model against 0.055 V in the transistors. Before the attempt, the falling step's ring took the transistors out of the band again and hid that lag.
+
+No fix was made, because the change was not kept. A circuit whose falling step enters the band on its first approach at ff_cold needs a model whose large-signal step follows the output stage during slewing, or a better damped inner loop. Halving the drawn wiring on copies of the extracted netlists gave such a loop, and its falling step settled in 1.13 us at ff_cold against the model's 1.19 us for the circuit as drawn; the model was not run on those copies.
