@@ -43,7 +43,7 @@ Note that the split trades gain margin for phase margin on the extracted core. T
 
 FF1's signal device and its range finger were narrowed from 2 um to 1 um (4 um long), the size of stage 1's lower mirror device, so that FF1 steps back into gn with half the current as slewing ends. Everything else was as in the commit that adds this section. The core was drawn again (DRC and LVS clean) and `signoff run signoff/osalume.toml` was run on its extraction.
 
-The row was met at every corner, with reversal_mv at most 0.21 mV (tt) and zero at six corners. The worst phase margin fell from 69.1 deg to 65.0 deg (500 pF, ss_cold_lowrc), the least mismatch sample to 61.0 deg, and the bandwidth at ss_hot from 1.23 MHz to 1.14 MHz. The least class-AB quiescent current under mismatch rose from 33.5 uA to 39.6 uA. Every other row stayed met except one locked row, model_settling, which the change broke at three corners:
+The row was met at every corner, with reversal_mv at most 0.21 mV (tt) and zero at six corners. The worst phase margin in the 500 pF range fell from 69.1 deg (ff_hot_lowv) to 65.0 deg (ss_cold_lowrc), the least mismatch sample from 67.0 deg to 61.0 deg, and the bandwidth at ss_hot from 1.23 MHz to 1.14 MHz. The least class-AB quiescent current under mismatch rose from 33.5 uA to 39.6 uA. Every other row stayed met except one locked row, model_settling, which the change broke at three corners:
 
 | Corner | Model, down (us) | Transistors, down (us) | Error |
 |---|---|---|---|
