@@ -42,7 +42,7 @@ Each figure is the worst over the five locked corners and three crossings (ss, 1
 | Calibration switch on-resistance | at most 3 kOhm | 1.87 kOhm | – | ss_cold |
 | Model against transistors, 1% settling | within 15% | – | 11.8%, against the extracted core | ff_hot |
 
-The offset sigma of 30 samples moves with the draw. 100 samples (`make offset-record`) gave 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the core before the trim; the record was not run again. Two figures stay open on signoff/pending, each with three recorded attempts: the mean trim step and the slope reversal of the falling step on the extracted core (doc/notes/trim-dac.md and doc/notes/class-ab-ringing.md). The slope reversal comes from the one-row drawing's long tracks, because halving their capacitance on copies of the extracted netlists removed it at every corner. The drawn core measures 1239.6 um by 89.9 um (111,440 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners.
+The offset sigma of 30 samples moves with the draw. 100 samples (`make offset-record`) gave 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the core before the trim; the record was not run again. Two figures stay open on signoff/pending, each with three recorded attempts: the mean trim step and the slope reversal of the falling step on the extracted core (doc/notes/trim-dac.md and doc/notes/class-ab-ringing.md). The slope reversal comes from the one-row drawing's long tracks, because halving their capacitance on copies of the extracted netlists brought it under 0.1 mV at every corner. The drawn core measures 1239.6 um by 89.9 um (111,440 um², `signoff run signoff/osalume_core.toml`), and its own configuration signs off DRC, LVS, extraction and the bandwidth row at three corners.
 
 ![Core layout](doc/osalume_core_layout.png)
 

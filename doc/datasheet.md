@@ -209,7 +209,7 @@ The model bench (`model` in signoff/osalume.toml) prints the model's loop gain, 
 
 ![Model against transistors](plots/model.png)
 
-The model's bandwidth agrees with the loop bench's within 0.5% and its phase margin within 1 deg at every corner. Earlier cores showed a staircase during the falling step, because gn lost its damping while the floating NMOS was off and FF1 stepped back on as slewing ended. Ra and Ca are now split between gp and gn, and a keeper holds d up while stage 1 slews (doc/notes/class-ab-ringing.md). The extracted core still ends the falling step with an undershoot that rings back near 4 MHz at most corners, which the row settle_down_reversal keeps open. Halving the drawn wiring on copies of the extracted netlists removes it at every corner, so it belongs to the one-row drawing's long tracks rather than to the circuit.
+The model's bandwidth agrees with the loop bench's within 0.5% and its phase margin within 1 deg at every corner. Earlier cores showed a staircase during the falling step, because gn lost its damping while the floating NMOS was off and FF1 stepped back on as slewing ended. Ra and Ca are now split between gp and gn, and a keeper holds d up while stage 1 slews (doc/notes/class-ab-ringing.md). The extracted core still ends the falling step with an undershoot that rings back near 4 MHz at most corners, which the row settle_down_reversal keeps open. Halving the drawn wiring on copies of the extracted netlists brings it under 0.1 mV at every corner, so it belongs to the one-row drawing's long tracks rather than to the circuit.
 
 The model also serves the load sweep from 100 pF to 2 nF in both ranges at the five locked corners (`make load-sweep`), which is too long for CI. Its record, doc/load-sweep.md, holds the model's figures at eight loads and the loop and settle benches on the extracted core at 200 pF, 1 nF and 2 nF. Every row with a limit is met at its own range and load. In the 500 pF range the transistors' phase margin falls to 54.9 deg to 59.2 deg into 1 nF and to 32 deg to 36 deg into 2 nF, so set the range pin to match the line. The model's bandwidth and margin follow the transistors within 1.1% and 0.8 deg at every spot check, but its settling time runs 15% to 50% longer than theirs in 17 of the 60 spot-check steps, all at loads heavier than the range's own, where the margin is low.
 
