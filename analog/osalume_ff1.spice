@@ -11,8 +11,9 @@ xm1 gn d l1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * down until MP and MN conduct milliamps together and the loop stays stuck.
 xl1 l1 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* fixed sink, six and a half nb units (13 uA), so stage 3 runs near 17 uA
-xm2 gn nb vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* fixed sink, eleven nb units (22 uA), so stage 3 runs near 26 uA; at 13 uA the gates were
+* too slow for 10 dB of gain margin on the drawn core
+xm2 gn nb vss vss sky130_fd_pr__nfet_01v8 w=44 l=2 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * keeper on d, a standard-threshold follower from vfn, small and 0.2 V short of its
 * threshold at rest. While stage 1 slews down it holds d near 0.55 V instead of 0.4 V,
@@ -22,7 +23,7 @@ xk vdd vfn d vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 nF range fingers, switched at their sources
 xm3 gn d l3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl3 l3 nb s3 vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm4 gn nb s3 vss sky130_fd_pr__nfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xm4 gn nb s3 vss sky130_fd_pr__nfet_01v8 w=44 l=2 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xs3 s3 r_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends osalume_ff1

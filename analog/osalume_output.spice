@@ -15,16 +15,17 @@ xsn sn en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 p
 xmpf gn vfp gp gp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnf gp vfn gn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* PMOS stack, 8 uA in weak inversion; the upper device twins MP, the lower twins the
-* floating PMOS. 10 um wide so that their mismatch moves MP's current by less than 10%
+* PMOS stack, 10 uA in weak inversion; the upper device twins MP, the lower twins the
+* floating PMOS. 10 um wide so that their mismatch moves MP's current by less than 10%.
+* Raised with FF1's sink, which sets the floating pair's current, so that MP's stays put
 xp1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xp2 vfp vfp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpi vfp nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpi vfp nb vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=2 ad=6.032 as=6.032 pd=42.18 ps=42.18
 
-* NMOS stack, 8 uA in weak inversion, widened with the PMOS stack
+* NMOS stack, 8 uA in weak inversion, widened with the PMOS stack and raised with it
 xn1 t1 t1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 vfn vfn t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xni vfn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xni vfn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38
 
 * 1 nF range fingers of MP and MN
 xmp2 out gp sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58

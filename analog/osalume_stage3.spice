@@ -2,12 +2,12 @@
 
 .subckt osalume_stage3 vdd vss v2 gp gn vra r_en r_enb
 
-* PMOS driver, four times stage 2's load (about 17 uA)
-xm1 gp v2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PMOS driver, four times stage 2's load (about 26 uA)
+xm1 gp v2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * 1 nF range finger, switched at its source
-xm2 gp v2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs2 s2 r_enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 gp v2 s2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xs2 s2 r_enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Ca, 5 pF split between the output gates, bottom plates on the quiet middle nodes.
 * While the floating pair conducts, the gates still see all of Ca and one Ra. While

@@ -120,7 +120,7 @@ def place(cell, shapes, x, y):
     return shift
 
 
-def mos(cell, x, y, kind, w, l, nf=1, lvt=False):
+def mos(cell, x, y, kind, w, l, nf=1, lvt=False, flip=False):
     if kind not in ("n", "p"):
         raise ValueError("kind must be 'n' or 'p', got %r" % kind)
     finger = snap(w / nf)
@@ -189,6 +189,12 @@ def mos(cell, x, y, kind, w, l, nf=1, lvt=False):
     source = put("met1", db.DBox(span_left, source_top - BAR, span_right, source_top))
     drain = put("met1", db.DBox(span_left, drain_bottom, span_right, drain_bottom + BAR))
 
+    # mirror a device over its channel, so that its source bar lies on top
+    if flip:
+        mirror = lambda box: db.DBox(box.left, -box.top, box.right, -box.bottom)
+        shapes = [(layer, mirror(box)) for layer, box in shapes]
+        source, drain, gate, diff = mirror(source), mirror(drain), mirror(gate), mirror(diff)
+
     shift = place(cell, shapes, x, y)
     well = None
     if kind == "p":
@@ -242,9 +248,11 @@ def guard_ring(cell, box):
         for end in (bottom, top):
             rect(cell, "met1", db.DBox(side["m1"].left, min(side["m1"].top, end["m1"].top),
                                        side["m1"].right, max(side["m1"].bottom, end["m1"].bottom)))
+            rect(cell, "met1", db.DBox(min(side["m1"].left, end["m1"].left), end["m1"].bottom,
+                                       max(side["m1"].right, end["m1"].right), end["m1"].top))
             rect(cell, "psdm", db.DBox(side["box"].left, min(side["box"].top, end["box"].top),
                                        side["box"].right, max(side["box"].bottom, end["box"].bottom)))
-    return bottom
+    return bottom, top
 
 
 def mim_pitch(w, l):
@@ -280,8 +288,9 @@ def mim(cell, x, y, w, l):
             "box": bound(box for _, box in shapes).moved(shift), "pitch": mim_pitch(w, l)}
 
 
-def via(cell, box, lower, upper):
-    """Cut stack from metal lower up to metal upper; every metal in between gets a pad."""
+def via(cell, box, lower, upper, square=()):
+    """Cut stack from metal lower up to metal upper; every metal in between gets a pad,
+    grown for its minimum area upward, or on every side on the metals in square."""
     levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
     if len(levels) < 2:
         raise ValueError("need two different metals, got %s and %s" % (lower, upper))
@@ -295,7 +304,11 @@ def via(cell, box, lower, upper):
             _, size, _, enclosure = CUT_ABOVE[below]
             pad = widen(pad, size + 2 * enclosure, size + 2 * enclosure)
         if pad.width() * pad.height() < 1.2 * MIN_AREA[metal]:
-            pad = widen(pad, pad.width(), 1.2 * MIN_AREA[metal] / pad.width())
+            if metal in square:
+                side = math.sqrt(1.2 * MIN_AREA[metal])
+                pad = widen(pad, side, side)
+            else:
+                pad = widen(pad, pad.width(), 1.2 * MIN_AREA[metal] / pad.width())
         pads.append(rect(cell, metal, pad))
 
     # Fill the overlap of neighbouring pads with cuts
@@ -331,15 +344,25 @@ MAX_FINGER = 6.0     # tallest finger, so that every diffusion stays near its ta
 # devices drawn as one finger whatever their width, because a narrower finger
 # falls in another model bin; the DAC's reference mirror moved 10% when split
 ONE_FINGER = {"xt.xr"}
-GAP = 1.2            # between neighbouring devices
-TRACK_PITCH = 1.2    # met3 channel tracks, room for facing via pads
-TRACK_WIDTH = 0.4
-DROP_PITCH = 0.8     # drops of one device
-WIDE_PITCH = 2.4     # drops of a comparator device, whose floating inputs feel every edge
+GAP = 0.6            # between neighbouring devices
+ISLAND_GAP = 4.0     # between n-well islands, and between an island and a ring
+TRACK_PITCH = 1.0    # met3 channel tracks, room for facing square via pads
+TRACK_WIDTH = 0.3
+DROP_PITCH = {"met2": 0.6, "met4": 0.8}
+WIDE_PITCH = 2.4     # drops of a device on the comparator's floating inputs, which feel every edge
+FLOATING_NETS = {"xk.in1", "xk.in2", "xk.in3"}
 DROP_WIDTH = {"met2": 0.3, "met4": 0.4}
-PAD_HALF = 0.39      # half the height of a via pad on met3, grown for its minimum area
+PAD_HALF = 0.27      # half the side of a square via pad on met3, grown for its minimum area
 JOIN_PADS = 1.2      # via pads on one track nearer than this are joined
 TRACK_GAP = 3.0      # between the drops of two nets that share a track
+ROW_TO_CHANNEL = 1.5
+WIDE_SOURCE = 20.0   # a source this wide carries the output's current, so it keeps its drop too
+GROUP_GAP = 2.5      # from the taps over one group to the taps under the next
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.3
+RAIL_WIDTH = 1.2     # vdd and vss in the spine
+MIM_GAP = 2.0        # from a MIM block's channel to its units
+BLOCK_GAP = 1.0      # between MIM blocks
 
 
 def read_spice(path, subckts=None):
@@ -390,9 +413,22 @@ def flatten(subckts, name, nets, prefix=""):
 
 
 # Floorplan
-# Each row entry is a device name, (name, units) for one of its units, or a dummy.
-# Stage 1 sits at the input end, the output devices at the other, stages 2 and 3
-# and FF1 between. The MIM arrays stand apart, on the right, with nothing under them.
+# The core is four groups stacked from the bottom, each a short row under a channel of
+# met3 tracks and a row over it: the comparator, the trim DAC, stage 1 with the
+# calibration switches, and the signal path (stages 2 and 3, FF1, FF2 and the output
+# stage). A spine of met2 lines right of the groups joins every net that leaves a group,
+# and the MIM arrays stand right of the spine over clear ground, each block over its
+# own short channel. A row is a list of islands (body net, entries); an entry is a device
+# name, (name, units) for one of its units, or a dummy.
+
+# Floorplan
+# The core is four groups stacked from the bottom, each a short row under a channel of
+# met3 tracks and a row over it: the comparator, the trim DAC, stage 1 with the
+# calibration switches, and the signal path (stages 2 and 3, FF1, FF2 and the output
+# stage). A spine of met2 lines right of the groups joins every net that leaves a group,
+# and the MIM arrays stand right of the spine over clear ground, each block over its
+# own short channel. A row is a list of islands (body net, entries); an entry is a device
+# name, (name, units) for one of its units, or a dummy.
 
 def split(name, units):
     return (name, units)
@@ -400,6 +436,18 @@ def split(name, units):
 
 PAIR_A, PAIR_B = split("x1.xm1", 4), split("x1.xm2", 4)
 DUMMY_PAIR = ("dummy", "nfet_01v8_lvt", 6, 2)
+
+# comparator, in the lowest group, away from the amplifier's nets; its logic under the
+# PMOS half of each gate
+COMPARATOR_N = ["xk.x%s" % name for name in (
+    "k1", "n1", "sn1", "k2", "n2", "sn2", "k3", "n3", "sn3")] + [
+    entry for twin, names in (("o3", ("o1", "o2")), ("a3", ("a1", "a2", "a5")), ("h2", ("h1",)),
+                              ("w3", ("w1", "w2")), ("i3", ("i1", "i2", "i5")))
+    for entry in [("under", "xk.x" + twin)] + ["xk.x" + name for name in names]]
+COMPARATOR_P = ["xk.x%s" % name for name in (
+    "p1", "sp1", "p2", "sp2", "p3", "sp3", "o3", "o4",
+    "a3", "a4", "a6", "h2", "h3", "w3", "w4", "i3", "i4", "i6")]
+COMPARATOR_MIMS = [("xk.xcin",), ("xk.xc2",), ("xk.xc3",)]
 
 # trim DAC: the upper units interdigitated between their two diode units, the lower
 # units between their eight, then the switches, inverters and reference mirrors; the
@@ -412,95 +460,110 @@ LOWER_UNITS = [("xt.x%s" % name, 1) for name in (
     "e0", "b3_0", "e1", "b2_0", "e2", "b3_1", "e3", "b1_0", "e4", "b3_2", "e5", "b2_1",
     "e6", "b3_3", "e7")]
 TAIL_UNITS = [("xt.x%s" % name, 1) for name in ("b0_0", "b0_1", "t_0", "t_1")]
-TRIM_P = ["xt.xpr%d" % k for k in range(8)] + ["xt.xq", "xt.xcpr", "xt.xcdg", "xt.xcdl"] + \
-    ["xt.xi%dp" % bit for bit in range(7, -1, -1)] + \
-    [name for name, _ in LOWER_UNITS + TAIL_UNITS] + \
-    ["xt.xw%d%s" % (bit, side) for bit in range(3, -1, -1) for side in "ab"] + \
-    [name for name, _ in UPPER_UNITS] + \
-    ["xt.xw%d%s" % (bit, side) for bit in range(7, 3, -1) for side in "ab"]
-TRIM_N = ["xt.xr"] + ["xt.xnr%d" % k for k in range(10)] + ["xt.xs0", "xt.xs1", "xt.xs2", "xt.xcnr"] + \
-    ["xt.xi%dn" % bit for bit in range(7, -1, -1)]
+DAC_REFERENCE = ["xt.xpr%d" % k for k in range(4)]
+DAC_P = ["xt.xpr%d" % k for k in range(4, 8)] + ["xt.xq", "xt.xcpr", "xt.xcdg", "xt.xcdl"] + \
+    [name for name, _ in LOWER_UNITS + TAIL_UNITS]
+DAC_N = ["xt.xr"] + ["xt.xnr%d" % k for k in range(10)] + ["xt.xs0", "xt.xs1", "xt.xs2", "xt.xcnr"]
 
-# the folding nodes and the DAC's steered nets, on the tracks nearest the P row so
-# that their drops stay short
+
+def steering(bits):
+    """Each bit's inverter beside its two switches, over the row; the NMOS halves under them."""
+    over = [name for bit in bits for name in ("xt.xi%dp" % bit, "xt.xw%da" % bit, "xt.xw%db" % bit)]
+    under = [name for bit in bits for name in (("under", "xt.xi%dp" % bit), "xt.xi%dn" % bit)]
+    return over, under
+
+
+LOWER_STEERING, LOWER_INVERTERS = steering(range(3, -1, -1))
+UPPER_STEERING, UPPER_INVERTERS = steering(range(7, 3, -1))
+
+# stage 1's NMOS inside a p-tap guard ring, which ends under the cascodes, so that
+# the input pair stands under the folding sources and the mirror at the spine
+INPUT_N = [
+    ("under", "xt.xb7_4"),
+    # calibration switches on the fb device's gate, and the tail
+    "xs.xfn", "xs.xin", "xs.xdn",
+    split("x1.xmt", 2), split("x1.xmt", 2),
+    # input pair, common centroid with dummies at the ends
+    DUMMY_PAIR, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY_PAIR,
+    # cascode mirror: the cascodes interdigitated, the narrow lower pair side by side
+    split("x1.xn1", 2), split("x1.xn2", 2), split("x1.xn2", 2), split("x1.xn1", 2),
+    "x1.xm3", "x1.xm4", "x1.xcv1", "x1.xcd",
+]
+
+# the DAC's upper switches and units, then the calibration switches, the folding
+# sources interdigitated over the input pair, their cascodes and the DAC's steering
+# cascodes into the folding nodes, so that stage 1's outputs stand at the spine
+INPUT_P = UPPER_STEERING + [name for name, _ in UPPER_UNITS] + \
+    ["xs.xfp", "xs.xip", "xs.xdp", "xt.xk1", "xt.xk2",
+     split("x1.xmf1", 2), split("x1.xmf2", 2), split("x1.xmf2", 2), split("x1.xmf1", 2),
+     "x1.xmc1", "x1.xmc2"]
+
+# the signal path from the range decode outward to the spine: FF2, the class-AB stacks
+# beside MP and MN, stages 2 and 3, the floating pair beside its stack twins and FF1,
+# so that gp, gn, v2 and the stacks' nets stay short, and Ra at the spine nearest Ca
+SIGNAL_N = [
+    "xnd3", "xnd4", "xiv2",
+    "xf2.xs1", "xf2.xm1", "xf2.xm2", "xf2.xs2",
+    # class-AB NMOS stack and its range gates, MN beside its twin
+    "xo.xpi", "xo.xgp1", "xo.xgn3", "xo.xgn2", "xo.xcfn", "xo.xn1",
+    "xo.xsn", "xo.xmn", "xo.xmn2", "xo.xsn2",
+    "x2.xm1",
+    # the floating NMOS beside its twin, then FF1, which shares its drain
+    "xo.xn2", "xo.xmnf", "xo.xmnf2", "xo.xcgn",
+    "xf1.xm2", "xf1.xm4", "xf1.xm1", "xf1.xm3", "xf1.xl1", "xf1.xl3", "xf1.xs3", "xf1.xk",
+    "x3.xpassn",
+]
+SIGNAL_P = [
+    "xnd1", "xnd2", "xiv1",
+    # class-AB PMOS stack and its range gates, MP beside its twin
+    "xo.xni", "xo.xcfp", "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xp1",
+    "xo.xsp", "xo.xmp", "xo.xmp2", "xo.xsp2", "xo.xcgp",
+    # stage 2 load beside the stage 3 driver
+    "x2.xcv2", "x2.xm2", "x3.xs2", "x3.xm1", "x3.xm2"]
+RA_P = ["x3.xpass", "x3.xoff", "x3.xra", "x3.xra2", "x3.xcl", "x3.xran", "x3.xran2", "x3.xcln",
+        "x3.xrb", "x3.xrb2", "x3.xcl2", "x3.xrbn", "x3.xrbn2", "x3.xcln2"]
+
+GROUPS = [
+    ("comparator", [("vss", COMPARATOR_N)], [("vdd", COMPARATOR_P)], COMPARATOR_MIMS),
+    ("input", [("vss", UPPER_INVERTERS), ("ring", INPUT_N)], [("vdd", INPUT_P)], []),
+    # floating PMOS in their own wells, the lower one with the stack device that twins it
+    ("signal", [("vss", SIGNAL_N)],
+     [("vdd", SIGNAL_P), ("xo.s1", ["xo.xp2"]), ("gp", ["xo.xmpf"]), ("gp", ["xo.xmpf2"]),
+      ("vdd", RA_P)], []),
+    # half the DAC's reference mirror under the channel, beside the NMOS mirror that it feeds
+    ("dac", [("vdd", DAC_REFERENCE), ("vss", DAC_N + LOWER_INVERTERS)], [("vdd", DAC_P + LOWER_STEERING)], []),
+]
+
+# MIM blocks right of the spine, from the bottom, each (name, columns under its
+# channel, columns over it, the group whose channel it continues or None): Cm over its
+# own channel, then Ca over the 1 nF range's Ca, their channel level with the signal
+# path's highest tracks, so that gp, gn and Ra's nodes run straight across to the plates
+MIM_BLOCKS = [
+    ("cm", [], [("xcm1", "xcm2"), ("xcm3", "xcm4")], None),
+    ("ca", [("x3.xcb1", "x3.xcb2"), ("x3.xcb3", "x3.xcb4")],
+     [("x3.xca1", "x3.xca2"), ("x3.xca3", "x3.xca4")], "signal"),
+]
+
+# within a group, the folding nodes and the DAC's steered nets nearest the row over
+# the channel, so that their drops stay short
 TOP_NETS = {"fold1", "fold2", "xt.bus1", "xt.bus2"} | {"xt.n%d" % bit for bit in range(8)} | {"xt.h0", "xt.ht"}
 
 # FF1's gate and drain, each alone on its level between free ones, because beside
 # each other and the mirror's nodes they cost 2 deg of phase margin
 SOLO_NETS = ["d", "gn"]
 
-# logic nets, on tracks of their own between the MIM nets and the rest, a free track on
-# each side, because decide beside nb and the DAC's dl kicked the output by 3 mV
+# logic nets on levels of their own, a free level between them and the rest, because
+# decide beside nb and the DAC's dl kicked the output by 3 mV
 LOGIC_NETS = {"decide", "xs.decideb", "azero", "cmp", "en", "pdbuf", "range", "r_en", "r_enb"} | \
     {"trim%d" % bit for bit in range(8)} | {"xt.trim%db" % bit for bit in range(8)} | \
     {"xk.%s" % name for name in ("zero", "zero_b", "hold_b", "idle", "idle_b", "window_b",
                                  "a1", "w1", "i1", "o1", "out3")}
 
-# the folding source that stage 1's ring is placed under
-STAGE1_UNDER = "x1.xmf1"
-
-# comparator, at the left end of the core, the trim DAC between it and stage 1
-COMPARATOR_N = ["xk.x%s" % name for name in (
-    "k1", "n1", "sn1", "k2", "n2", "sn2", "k3", "n3", "sn3", "o1", "o2",
-    "a1", "a2", "a5", "h1", "w1", "w2", "i1", "i2", "i5")]
-COMPARATOR_P = ["xk.x%s" % name for name in (
-    "p1", "sp1", "p2", "sp2", "p3", "sp3", "o3", "o4",
-    "a3", "a4", "a6", "h2", "h3", "w3", "w4", "i3", "i4", "i6")]
-
-# stage 1's NMOS inside a p-tap guard ring
-N_STAGE1 = [
-    # input pair, common centroid with dummies at the ends
-    DUMMY_PAIR, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY_PAIR,
-    # calibration switches on the fb device's gate
-    "xs.xfn", "xs.xin", "xs.xdn",
-    split("x1.xmt", 2), split("x1.xmt", 2),
-    # cascode mirror: the cascodes interdigitated, the narrow lower pair side by side
-    split("x1.xn1", 2), split("x1.xn2", 2), split("x1.xn2", 2), split("x1.xn1", 2),
-    "x1.xm3", "x1.xm4", "x1.xcv1", "x1.xcd",
-]
-
-N_ROW = [
-    # FF1 beside the mirror whose gate it shares
-    "xf1.xm1", "xf1.xl1", "xf1.xm3", "xf1.xl3", "xf1.xs3", "xf1.xm2", "xf1.xm4", "xf1.xk",
-    "x2.xm1",
-    "xf2.xm1", "xf2.xs1", "xf2.xm2", "xf2.xs2",
-    "x3.xpassn", "xnd3", "xnd4", "xiv2",
-    # class-AB NMOS side, each stack device beside MN
-    "xo.xpi", "xo.xn2", "xo.xn1", "xo.xmn", "xo.xmn2", "xo.xsn", "xo.xsn2",
-    "xo.xmnf", "xo.xmnf2", "xo.xgp1", "xo.xgn3", "xo.xgn2", "xo.xcgn", "xo.xcfn",
-]
-
-# n-well islands, each with its body net
-P_ROW = [
-    # trim DAC with its switches last, the calibration switches, then the folding
-    # sources interdigitated and their cascodes, above the input pair
-    ("vdd", COMPARATOR_P + TRIM_P + ["xs.xfp", "xs.xip", "xs.xdp", "xt.xk1", "xt.xk2",
-        split("x1.xmf1", 2), split("x1.xmf2", 2), split("x1.xmf2", 2), split("x1.xmf1", 2),
-        "x1.xmc1", "x1.xmc2",
-        "xnd1", "xnd2", "xiv1",
-        # MP beside its stack device
-        "xo.xni", "xo.xp1", "xo.xmp", "xo.xmp2", "xo.xsp", "xo.xsp2",
-        "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xcgp", "xo.xcfp",
-        # stage 2 load beside the stage 3 driver, then Ra next to the MIM arrays
-        "x2.xcv2", "x2.xm2", "x3.xm1", "x3.xm2", "x3.xs2",
-        "x3.xpass", "x3.xoff", "x3.xra", "x3.xra2", "x3.xcl", "x3.xran", "x3.xran2", "x3.xcln",
-        "x3.xrb", "x3.xrb2", "x3.xcl2", "x3.xrbn", "x3.xrbn2", "x3.xcln2"]),
-    # floating PMOS in their own wells, with the stack device that twins them
-    ("xo.s1", ["xo.xp2"]),
-    ("gp", ["xo.xmpf"]),
-    ("gp", ["xo.xmpf2"]),
-]
-
-# MIM columns of two units each: Cm, then Ca, then the 1 nF range's Ca
-MIM_COLUMNS = [("xcm1", "xcm2"), ("xcm3", "xcm4"),
-               ("x3.xca1", "x3.xca2"), ("x3.xca3", "x3.xca4"),
-               ("x3.xcb1", "x3.xcb2"), ("x3.xcb3", "x3.xcb4")]
-
-# the comparator's input and coupling capacitors, one a column, at the left end of the
-# core beside the comparator, so that its tracks never run beside the amplifier's; its
-# nets share the lowest tracks with the MIM nets of the buffer where their spans allow
-LEFT_COLUMNS = [("xk.xcin",), ("xk.xc2",), ("xk.xc3",)]
-LEFT_TRACKS = ["xk.in1", "xk.out1", "xk.in2", "xk.out2", "xk.in3"]
+# spine lines from the groups outward: the DAC's and stage 1's nets, vss, the bias and
+# logic, vdd, then the nets of the MIM arrays nearest them, so that vss and vdd stand
+# between the DAC's gates and out, m, mn, m2 and mn2
+SPINE_LAST = ["v1", "d", "gp", "gn", "out", "x3.m", "x3.mn", "x3.m2", "x3.mn2"]
+RAILS = ("vss", "vdd")
 
 
 def fingers(width):
@@ -515,15 +578,22 @@ def name_of(entry):
     return entry if isinstance(entry, str) else entry[0]
 
 
-def place_row(cell, entries, devices, x, y, upward, drops, where=None):
-    """Draw one row of devices from x; note each terminal's drop (net, x, pin box),
-    and the left edge of each device's first unit in where."""
+def place_row(cell, entries, devices, x, y, metal, body, drops, ties, anchors):
+    """Draw one row of devices from x; note each terminal's drop (net, x, pin box, metal),
+    in ties each source bar on the island's body net, which its tap strip takes, and in
+    anchors where each device starts. An entry ("under", name) moves on to the device
+    name of the row over the channel, once an earlier drawing has placed it."""
     for entry in entries:
+        if isinstance(entry, tuple) and entry[0] == "under":
+            x = max(x, anchors.get(entry[1], x + 1.0) - 1.0)
+            continue
         if isinstance(entry, tuple) and entry[0] == "dummy":
             _, model, width, length = entry
             pins = ["vss"] * 4 if model.startswith("n") else ["vdd"] * 4
         else:
             name, units = entry if isinstance(entry, tuple) else (entry, 1)
+            if name not in devices:
+                raise ValueError("%s is placed twice or is not in the schematic" % name)
             device = devices.pop(name) if units == 1 else devices[name]
             if units > 1:
                 device.setdefault("left", units)
@@ -534,205 +604,360 @@ def place_row(cell, entries, devices, x, y, upward, drops, where=None):
             pins = device["pins"]
         drain, gate, source = pins[0], pins[1], pins[2]
         count = 1 if entry in ONE_FINGER else fingers(width)
-        drawn = mos(cell, x + 1.0, y, model[0], width, length, count, "lvt" in model)
-        if where is not None and isinstance(entry, (str, tuple)) and entry[0] != "dummy":
-            where.setdefault(entry if isinstance(entry, str) else entry[0], drawn["box"].left)
+        flip = metal == "met4"
+        drawn = mos(cell, x + 1.0, y, model[0], width, length, count, "lvt" in model, flip)
+        anchors.setdefault(name_of(entry), drawn["box"].left)
 
-        # one drop a terminal, spaced along the device, bars lengthened where short
-        gate_x = drawn["g"].center().x
-        pitch = WIDE_PITCH if name_of(entry) in COMPARATOR_N + COMPARATOR_P else DROP_PITCH
-        drain_x = max(drawn["d"].left + 0.2, gate_x + pitch)
-        source_x = drain_x + pitch
+        # one drop a terminal, spaced along the device, bars lengthened where short;
+        # a source on the body net goes to the tap strip instead, and a wide one to both
+        tied = source == (body if body != "ring" else "vss")
+        terminals = [(gate, "g"), (drain, "d")]
+        if tied:
+            ties.append(drawn["s"])
+        if not tied or width > WIDE_SOURCE:
+            terminals.append((source, "s"))
+        pitch = WIDE_PITCH if {drain, gate, source} & FLOATING_NETS else DROP_PITCH[metal]
+        at = drawn["g"].center().x
         right = drawn["box"].right
-        for bar, at in (("d", drain_x), ("s", source_x)):
+        for net, bar in terminals:
+            if bar != "g":
+                at = max(drawn[bar].left + 0.2, at + pitch)
             box = drawn[bar]
             if at + 0.25 > box.right:
                 box = rect(cell, "met1", db.DBox(box.left, box.bottom, at + 0.25, box.top))
                 drawn[bar] = box
                 right = max(right, box.right)
-        for net, at, box in ((gate, gate_x, drawn["g"]), (drain, drain_x, drawn["d"]),
-                             (source, source_x, drawn["s"])):
-            drops.append((net, at, box, upward))
+            drops.append((net, at, box, metal))
         drawn["box"] = db.DBox(drawn["box"].left, drawn["box"].bottom, right, drawn["box"].top)
         yield drawn
         x = right + GAP
 
 
-def draw_core(layout):
-    """Draw once to find where the folding sources land, once with a track a net
-    to learn where each net's drops land, then with the nets packed onto shared tracks."""
-    ring_left = draw_cell(db.Layout(), None, None)[3][STAGE1_UNDER]
-    _, drops, mim_nets, _ = draw_cell(db.Layout(), None, ring_left)
-    return draw_cell(layout, pack_tracks(drops, mim_nets), ring_left)[0]
+def tie(cell, bars, strip):
+    """Join source bars to the met1 of the tap strip beside them."""
+    for bar in bars:
+        at = bar.center().x
+        low, high = sorted((bar.center().y, strip.center().y))
+        rect(cell, "met1", db.DBox(at - 0.2, low - 0.2, at + 0.2, high + 0.2))
 
 
-def mim_levels(mim_nets, spans):
-    """Lowest track levels: the buffer's MIM nets one a level, then each of the
-    comparator's on the lowest level whose nets lie clear of its span."""
-    levels = {net: k for k, net in enumerate(net for net in mim_nets if net not in LEFT_TRACKS)}
-    for net in LEFT_TRACKS:
-        left, right = spans[net]
-        level = 0
-        while any(spans[other][0] - TRACK_GAP < right and left < spans[other][1] + TRACK_GAP
-                  for other, at in levels.items() if at == level):
-            level += 1
-        levels[net] = level
-    return levels
+def draw_row(cell, islands, devices, x, y, under, drops, anchors):
+    """Draw a row of islands from x, device bottoms at y. A row under its channel
+    has its taps below it and drops in met2; a row over it, taps above and drops in met4.
+    Returns the row's bounding box."""
+    metal = "met2" if under else "met4"
+    boxes = []
+    for body, entries in islands:
+        first = x
+        inset = 1.6 if body == "ring" else 1.2
+        ties = []
+        island = list(place_row(cell, entries, devices, x + inset, y, metal, body, drops, ties, anchors))
+        if not island:
+            raise ValueError("an island of %s has no device" % body)
+        inside = bound(drawn["box"] for drawn in island)
+
+        # stage 1's NMOS inside a p-tap ring, tied from the side that faces the channel
+        if body == "ring":
+            bottom, top = guard_ring(cell, inside.enlarged(0.5, 0.5))
+            near, far = (top, bottom) if under else (bottom, top)
+            drops.append(("vss", near["box"].left + 1.0, near["m1"], metal))
+            tie(cell, ties, far["m1"])
+            boxes += [bottom["box"], top["box"], inside]
+            x = max(bottom["box"].right, top["box"].right) + ISLAND_GAP
+            continue
+
+        # a tap strip on the side away from the channel; only vss taps the substrate
+        kind = "p" if body == "vss" else "n"
+        strip = tap(cell, first, inside.bottom - 1.2 if under else inside.top + 0.6, kind,
+                    inside.right - first)
+        drops.append((body, first + 0.6, strip["m1"], metal))
+        tie(cell, ties, strip["m1"])
+        if kind == "n":
+            well = strip["well"]
+            for drawn in island:
+                well += drawn["well"]
+            rect(cell, "nwell", well)
+            boxes.append(well)
+        boxes += [strip["box"], inside]
+        x = inside.right + ISLAND_GAP
+    return bound(boxes)
 
 
-def pack_tracks(drops, mim_nets):
-    """Track level of each net: the MIM arrays' nets lowest, one a level, then
-    the rest by their left ends, each on the lowest level that is free by then;
-    the logic nets go first, apart, and the folding nodes and the DAC's steered nets
-    on top, nearest the P row."""
+def spans_of(drops):
     spans = {}
     for net, at, _, _ in drops:
         left, right = spans.get(net, (at, at))
         spans[net] = (min(left, at), max(right, at))
-    levels = mim_levels(mim_nets, spans)
-    logic = [net for net in spans if net not in levels and net in LOGIC_NETS]
-    rest = [net for net in spans if net not in levels and net not in TOP_NETS and net not in LOGIC_NETS
-            and net not in SOLO_NETS]
-    top = [net for net in spans if net in TOP_NETS]
-    solo = [[net] for net in SOLO_NETS if net in spans and net not in levels]
-    groups = [(logic, 1)] + [(net, 1) for net in solo] + [(rest, 1), (top, 0)]
+    return spans
+
+
+def pack_tracks(spans, first=(), solo=(), top=(), logic=(), last=()):
+    """Track level of each net: the nets in first one a level, then the logic nets
+    apart, each solo net alone between free levels, the rest, the nets in top, and
+    last the nets in last one a level; each net of a group on the lowest level free by
+    its left end."""
+    levels = {net: k for k, net in enumerate(net for net in first if net in spans)}
+    placed = set(levels) | set(last)
+    logic = [net for net in spans if net in logic and net not in placed]
+    solo = [[net] for net in solo if net in spans and net not in placed]
+    upper = [net for net in spans if net in top and net not in placed]
+    rest = [net for net in spans if net not in placed and net not in logic and net not in upper
+            and [net] not in solo]
+    groups = [(logic, 1)] + [(net, 1) for net in solo] + [(rest, 1), (upper, 0)]
     for group, free in groups:
-        base = max(levels.values()) + 1 + free
+        if not group:
+            continue
+        base = (max(levels.values()) + 1 + free) if levels else 0
         ends = []
         for net in sorted(group, key=lambda net: (spans[net][0], net)):
             left, right = spans[net]
-            free = [k for k, end in enumerate(ends) if end + TRACK_GAP < left]
-            if free:
-                ends[free[0]] = right
-                levels[net] = base + free[0]
+            open_levels = [k for k, end in enumerate(ends) if end + TRACK_GAP < left]
+            if open_levels:
+                ends[open_levels[0]] = right
+                levels[net] = base + open_levels[0]
             else:
                 ends.append(right)
                 levels[net] = base + len(ends) - 1
+    base = max(levels.values()) + 1 if levels else 0
+    levels.update({net: base + k for k, net in enumerate(last)})
     return levels
 
 
-def draw_mims(cell, columns, x, mims, track_y, drops):
-    """Draw MIM columns from x, above the highest track of their nets, each plate
-    strapped down to its track."""
-    bottom = max(track_y[net] for column in columns for net in mims[column[0]]["pins"]) + 4.0
+def draw_mims(cell, columns, x, mims, track_y, drops, floor=0.0, ceiling=None):
+    """Draw MIM columns from x, above the highest track of their nets and no lower than
+    floor, each plate strapped down to its track; or, given a ceiling, below the lowest
+    track and under the ceiling, strapped up. Returns the units' bounding box."""
+    nets = [net for column in columns for net in mims[column[0]]["pins"]]
+    boxes = []
     for column in columns:
         first = mims[column[0]]
         if any(mims[name]["pins"] != first["pins"] or mims[name]["w"] != first["w"] for name in column):
             raise ValueError("the units of a MIM column differ: %s" % ", ".join(column))
         width, length = first["w"], first["l"]
         pitch_x, pitch_y = mim_pitch(width, length)
+        if ceiling is None:
+            bottom = max(floor, max(track_y[net] for net in nets) + MIM_GAP)
+        else:
+            bottom = min(ceiling, min(track_y[net] for net in nets) - MIM_GAP) - \
+                (len(column) - 1) * pitch_y - length
         units = [mim(cell, x, bottom + k * pitch_y, width, length) for k in range(len(column))]
         for net, plate in zip(first["pins"], ("top", "bot")):
             at = units[0][plate].center().x
-            rect(cell, "met4", db.DBox(at - 0.3, track_y[net] - 0.3, at + 0.3, units[-1][plate].top))
-            via(cell, db.DBox(at - 0.2, track_y[net] - 0.2, at + 0.2, track_y[net] + 0.2), "met3", "met4")
+            y = track_y[net]
+            reach = units[-1][plate].top if ceiling is None else units[0][plate].bottom
+            rect(cell, "met4", db.DBox(at - 0.3, min(y - 0.3, reach), at + 0.3, max(y + 0.3, reach)))
+            via(cell, db.DBox(at - 0.2, y - 0.2, at + 0.2, y + 0.2), "met3", "met4")
             drops.append((net, at, None, None))
+        boxes += [unit["box"] for unit in units]
         x += pitch_x + 2.0
+    return bound(boxes)
 
 
-def draw_cell(layout, levels, ring_left):
-    cell = layout.create_cell(CELL)
-    subckts = read_netlists()
-    devices = flatten(subckts, CELL, subckts[CELL]["ports"])
-    mims = {name: devices.pop(name) for name in list(devices) if devices[name]["model"].startswith("cap")}
-    if sorted(mims) != sorted(name for column in MIM_COLUMNS + LEFT_COLUMNS for name in column):
-        raise ValueError("MIM units in the schematic and in the floorplan differ")
-    mim_nets = []
-    for column in MIM_COLUMNS + LEFT_COLUMNS:
-        for net in mims[column[0]]["pins"]:
-            if net not in mim_nets:
-                mim_nets.append(net)
-    if sorted(set(mim_nets) - set(LEFT_TRACKS)) != sorted({net for column in MIM_COLUMNS
-                                                           for net in mims[column[0]]["pins"]}):
-        raise ValueError("the comparator's MIM nets in the floorplan differ from the schematic's")
-    left_width = 2.0 + sum(mim_pitch(mims[column[0]]["w"], mims[column[0]]["l"])[0] + 2.0
-                           for column in LEFT_COLUMNS) + 6.0
-    drops = []
-    used = {net for device in devices.values() for net in device["pins"][:3]}
-    used |= {"vss", "vdd"} | {body for body, _ in P_ROW} | set(mim_nets)
-    nets = sorted(used, key=lambda net: (net not in mim_nets, mim_nets.index(net) if net in mim_nets else 0, net))
+def block_nets(under, over, mims):
+    """Nets of a MIM block's channel from the bottom, column by column: the bottom plate
+    of the column under it, the top plates' net, then the bottom plate of the column
+    over it. A strap from below then never reaches past one from above at the same x,
+    and each top plate's track lies between its own bottom plates'."""
+    nets = []
+    for lower, upper in zip(under or [None] * len(over), over or [None] * len(under)):
+        pins = [mims[column[0]]["pins"] for column in (lower, upper) if column]
+        if len(pins) == 2 and pins[0][0] != pins[1][0]:
+            raise ValueError("MIM columns over each other have different top plates")
+        nets += ([pins[0][1]] if lower else []) + [pins[0][0]] + ([pins[-1][1]] if upper else [])
+    return list(dict.fromkeys(nets))
 
-    # N row: the comparator and the trim DAC's mirrors, then stage 1 in its ring
-    # under the folding sources, the rest on a p-tap strip; only vss taps the substrate
-    n_bottom = 1.5
-    trim_devices = list(place_row(cell, COMPARATOR_N + TRIM_N, devices, left_width + 1.0, n_bottom, True, drops))
-    trim_right = max(d["box"].right for d in trim_devices)
-    left = max(trim_right + 3.0, ring_left or 0.0)
-    ring_devices = list(place_row(cell, N_STAGE1, devices, left, n_bottom, True, drops))
-    inside = bound(d["box"] for d in ring_devices)
-    ring = guard_ring(cell, db.DBox(inside.left - 0.5, n_bottom - 0.5, inside.right + 0.5,
-                                    inside.top + 0.5))
-    drops.append(("vss", ring["box"].left + 1.0, ring["m1"], True))
-    start = ring["box"].right + 1.5
-    n_devices = trim_devices + ring_devices + list(place_row(cell, N_ROW, devices, start, n_bottom, True, drops))
-    n_top = max(d["box"].top for d in n_devices) + 1.0
-    n_right = max(d["box"].right for d in n_devices)
-    strip = tap(cell, start, n_bottom - 1.2, "p", n_right - start)
-    drops.append(("vss", start + 0.6, strip["m1"], True))
-    strip = tap(cell, left_width + 1.0, n_bottom - 1.2, "p", trim_right - left_width - 1.0)
-    drops.append(("vss", left_width + 1.6, strip["m1"], True))
 
-    # channel of met3 tracks, those of the MIM arrays lowest
-    if levels is None:
-        levels = {net: k for k, net in enumerate(nets)}
-    missing = sorted(set(nets) - set(levels))
-    if missing:
-        raise ValueError("nets without a track: %s" % ", ".join(missing))
-    channel = n_top + 3.0
-    track_y = {net: channel + levels[net] * TRACK_PITCH for net in nets}
-    p_bottom = channel + (max(levels.values()) + 1) * TRACK_PITCH + 3.0
+def mim_block_width(columns, mims):
+    return sum(mim_pitch(mims[column[0]]["w"], mims[column[0]]["l"])[0] + 2.0 for column in columns)
 
-    # P row, one n-well island a body net, each with its own tap on top
-    where = {}
-    x = left_width + 2.0
-    for body, entries in P_ROW:
-        first = x
-        island = list(place_row(cell, entries, devices, x + 1.2, p_bottom, False, drops, where))
-        top = max(d["box"].top for d in island)
-        right = max(d["box"].right for d in island)
-        strip = tap(cell, first, top + 0.6, "n", right - first)
-        drops.append((body, first + 0.6, strip["m1"], False))
-        well = strip["well"]
-        for drawn in island:
-            well += drawn["well"]
-        rect(cell, "nwell", well)
-        x = right + 4.0
-    if devices:
-        raise ValueError("devices left out of the floorplan: %s" % ", ".join(sorted(devices)))
-    rows_right = max(n_right, x)
 
-    # MIM columns to the right and the comparator's to the left, above the tracks
-    # that feed them
-    for columns, x in ((MIM_COLUMNS, rows_right + 6.0), (LEFT_COLUMNS, 2.0)):
-        draw_mims(cell, columns, x, mims, track_y, drops)
-
-    # drops from each pin to its track
-    for net, at, box, upward in drops:
+def draw_drops(cell, drops, track_y):
+    """Join each pin to its net's track."""
+    for net, at, box, metal in drops:
         if box is None:
             continue
-        metal = "met2" if upward else "met4"
         half = DROP_WIDTH[metal] / 2
         pin = db.DBox(at - 0.1, box.center().y - 0.1, at + 0.1, box.center().y + 0.1)
         via(cell, pin, "met1", metal)
         y = track_y[net]
         rect(cell, metal, db.DBox(at - half, min(pin.bottom, y - 0.2), at + half, max(pin.top, y + 0.2)))
-        via(cell, db.DBox(at - 0.1, y - 0.1, at + 0.1, y + 0.1), *sorted((metal, "met3")))
+        via(cell, db.DBox(at - 0.1, y - 0.1, at + 0.1, y + 0.1), *sorted((metal, "met3")), square=("met3",))
 
-    # tracks, each from its first drop to its last; via pads closer than a
-    # spacing are joined, so that no notch is left between them
-    for net in nets:
+
+def draw_tracks(cell, drops, track_y, ends):
+    """Draw each track from its first drop to its last, or on to its spine line;
+    via pads closer than a spacing are joined, so that no notch is left between them."""
+    for net, y in track_y.items():
         spots = sorted(at for name, at, _, _ in drops if name == net)
-        y = track_y[net]
+        if net in ends:
+            spots.append(ends[net])
         rect(cell, "met3", db.DBox(spots[0] - 0.5, y - TRACK_WIDTH / 2, spots[-1] + 0.5, y + TRACK_WIDTH / 2))
         for left, right in zip(spots, spots[1:]):
             if right - left < JOIN_PADS:
                 rect(cell, "met3", db.DBox(left, y - PAD_HALF, right, y + PAD_HALF))
 
-    # port labels on their tracks
+
+def spine_order(places):
+    """Nets that join more than one group or MIM block, in the spine's order from the left."""
+    shared = [net for net in sorted(places) if len(places[net]) > 1]
+    last = [net for net in SPINE_LAST if net in shared]
+    rest = [net for net in shared if net not in last and net not in RAILS]
+    dac = [net for net in rest if net.startswith(("xt.", "x1.", "fold"))]
+    middle = [net for net in rest if net not in dac]
+    return dac + ["vss"] + middle + ["vdd"] + last
+
+
+def spine_lines(order, left):
+    """Centre and width of each spine line, from x = left."""
+    lines, edge = {}, left
+    for net in order:
+        width = RAIL_WIDTH if net in RAILS else SPINE_WIDTH
+        pad = max(width, 0.37)
+        lines[net] = (edge + pad / 2, width)
+        edge += pad + 0.45
+    return lines, edge
+
+
+def draw_cell(layout, plan=None, anchors=None):
+    """Draw the core. Without a plan only the rows are drawn, to learn where each
+    device and each group's drops land; the plan then gives every group its packed
+    track levels. anchors holds where an earlier drawing placed each device."""
+    placed = {}
+    if anchors is None:
+        anchors = {}
+    cell = layout.create_cell(CELL)
+    subckts = read_netlists()
+    devices = flatten(subckts, CELL, subckts[CELL]["ports"])
+    mims = {name: devices.pop(name) for name in list(devices) if devices[name]["model"].startswith("cap")}
+    listed = [name for _, _, _, columns in GROUPS for column in columns for name in column] + \
+        [name for _, under, over, _ in MIM_BLOCKS for column in under + over for name in column]
+    if sorted(mims) != sorted(listed):
+        raise ValueError("MIM units in the schematic and in the floorplan differ")
+
+    # groups from the bottom, each with its own channel
+    groups = {}
+    y = 0.0
+    for name, under, over, columns in GROUPS:
+        drops = []
+        lower = draw_row(cell, under, devices, 0.0, y + 1.6, True, drops, dict(anchors))
+        channel = lower.top + ROW_TO_CHANNEL
+        levels = plan["levels"][name] if plan else {}
+        track_y = {net: channel + level * TRACK_PITCH for net, level in levels.items()}
+        count = max(levels.values()) + 1 if levels else 0
+        row_y = channel + count * TRACK_PITCH + ROW_TO_CHANNEL
+        left = 2.0 + mim_block_width(columns, mims) + 4.0 if columns else 0.0
+        upper = draw_row(cell, over, devices, left, row_y, False, drops, placed)
+        boxes = [lower, upper]
+        if columns:
+            if not plan:
+                track_y = {net: channel for column in columns for net in mims[column[0]]["pins"]}
+            boxes.append(draw_mims(cell, columns, 2.0, mims, track_y, drops, row_y + 0.5))
+        box = bound(boxes)
+        groups[name] = {"drops": drops, "track_y": track_y, "box": box}
+        y = box.top + GROUP_GAP
+    if devices:
+        raise ValueError("devices left out of the floorplan: %s" % ", ".join(sorted(devices)))
+
+    # which groups each net reaches
+    places = {}
+    for name, group in groups.items():
+        for net, _, _, _ in group["drops"]:
+            places.setdefault(net, set()).add(name)
+    for name, under, over, level in MIM_BLOCKS:
+        for net in block_nets(under, over, mims):
+            places.setdefault(net, set()).add(name)
+            if level and places[net] == {name, level}:
+                places[net] = {level}
+    rows_right = max(max(at for _, at, _, _ in group["drops"]) for group in groups.values())
+    rows_right = max([rows_right] + [group["box"].right for group in groups.values()])
+    order = spine_order(places)
+    lines, spine_right = spine_lines(order, rows_right + 3.0)
+    if not plan:
+        first = {level: block_nets(under, over, mims) for _, under, over, level in MIM_BLOCKS if level}
+        return cell, groups, places, lines, placed, first
+
+    # MIM blocks right of the spine, from the bottom, each a channel with columns under
+    # it strapped up and columns over it strapped down; a block level with a group takes
+    # that group's tracks for its nets, and every other block stands over the last
+    mim_left = spine_right + 3.0
+    y = 0.0
+    blocks = {}
+    for name, under, over, level in MIM_BLOCKS:
+        nets = block_nets(under, over, mims)
+        if level:
+            track_y = {net: groups[level]["track_y"][net] for net in nets}
+        else:
+            track_y = {net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(nets)}
+        drops, boxes = [], []
+        if under:
+            boxes.append(draw_mims(cell, under, mim_left, mims, track_y, drops, ceiling=min(track_y.values())))
+            if boxes[-1].bottom < y - BLOCK_GAP:
+                raise ValueError("MIM block %s reaches into the one under it" % name)
+        if over:
+            boxes.append(draw_mims(cell, over, mim_left, mims, track_y, drops, floor=y))
+        blocks[name] = {"drops": drops, "track_y": track_y, "level": level}
+        y = max(y, bound(boxes).top + BLOCK_GAP)
+
+    # drops, tracks and spine; a track level with a MIM block runs on to its plates
+    ends = {net: lines[net][0] for net in lines}
+    for block in blocks.values():
+        if block["level"]:
+            for net in block["track_y"]:
+                if net not in lines:
+                    ends[net] = min(at for name, at, _, _ in block["drops"] if name == net)
+    reach = {}
+    for place in list(groups.values()) + list(blocks.values()):
+        draw_drops(cell, place["drops"], place["track_y"])
+        draw_tracks(cell, place["drops"], place["track_y"], ends)
+        for net, track in place["track_y"].items():
+            if net in lines:
+                reach.setdefault(net, []).append(track)
+    for net, (at, width) in lines.items():
+        low, high = min(reach[net]), max(reach[net])
+        rect(cell, "met2", db.DBox(at - width / 2, low - 0.2, at + width / 2, high + 0.2))
+        for track in reach[net]:
+            via(cell, db.DBox(at - 0.1, track - 0.1, at + 0.1, track + 0.1), "met2", "met3", square=("met3",))
+
+    # port labels on their first track
     for port in subckts[CELL]["ports"]:
-        spots = [at for name, at, _, _ in drops if name == port]
-        label(cell, "met3", port, db.DPoint(min(spots), track_y[port]))
-    return cell, drops, mim_nets, where
+        for place in groups.values():
+            spots = [at for net, at, _, _ in place["drops"] if net == port]
+            if spots:
+                label(cell, "met3", port, db.DPoint(min(spots), place["track_y"][port]))
+                break
+        else:
+            raise ValueError("port %s reaches no group" % port)
+    return cell
+
+
+def plan_tracks(groups, places, lines, level_with):
+    """Pack each group's tracks; a net that leaves the group runs on to its spine line,
+    and the nets of a MIM block level with the group take its highest levels in order."""
+    levels = {}
+    for name, group in groups.items():
+        spans = spans_of(group["drops"])
+        mim_nets = []
+        for net, at, box, _ in group["drops"]:
+            if box is None and net not in mim_nets:
+                mim_nets.append(net)
+        right = max(right for _, right in spans.values())
+        for net in spans:
+            if net in lines:
+                spans[net] = (spans[net][0], lines[net][0])
+            elif net in level_with.get(name, []):
+                spans[net] = (spans[net][0], right + 1000.0)
+        levels[name] = pack_tracks(spans, first=mim_nets, solo=SOLO_NETS, top=TOP_NETS, logic=LOGIC_NETS,
+                                   last=level_with.get(name, []))
+    return {"levels": levels}
+
+
+def draw_core(layout):
+    """Draw once to learn where the devices over each channel start, once more with
+    the devices under it lined up to learn where each group's drops land, then with
+    packed tracks."""
+    anchors = draw_cell(db.Layout())[4]
+    _, groups, places, lines, _, level_with = draw_cell(db.Layout(), None, anchors)
+    return draw_cell(layout, plan_tracks(groups, places, lines, level_with), anchors)
 
 
 def main():

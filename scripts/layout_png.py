@@ -34,7 +34,8 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
-    view.save_image(target, 1600, 320)
+    box = layout.top_cell().dbbox()
+    view.save_image(target, 1200, max(200, round(1200 * box.height() / box.width())))
     print("wrote %s" % target)
 
 
