@@ -125,7 +125,8 @@ def largest_rise(t, y, t0, t1):
     return (values - np.minimum.accumulate(values)).max()
 
 
-def loop_figures(f, T):
+def loop_curves(f, T):
+    """Return the loop gain in dB and its unwrapped phase in degrees."""
     if np.any(f <= 0):
         raise MeasureError("the frequency column holds a value that is not positive")
     magnitude = np.abs(T)
@@ -138,18 +139,51 @@ def loop_figures(f, T):
     if abs(phase[0]) > 90:
         raise MeasureError(
             f"the return ratio has a phase of {phase[0]:.1f} deg at {f[0]:g} Hz, so its sign is wrong")
+    return level, phase
 
-    # Find the first fall through 0 dB
+
+def unity_crossing(level):
+    """Return the sweep interval of the first fall through 0 dB and the fraction into it."""
     falls = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
     if falls.size == 0:
         raise MeasureError("the loop gain never falls through 1 within the sweep")
     k = falls[0]
-    fraction = level[k] / (level[k] - level[k + 1])
-    log_f = np.log10(f)
-    ugb = 10 ** (log_f[k] + fraction * (log_f[k + 1] - log_f[k]))
-    phase_at_ugb = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return k, level[k] / (level[k] - level[k + 1])
 
-    return {"gain_db": level[0], "ugb_mhz": ugb / 1e6, "pm_deg": 180 + phase_at_ugb}
+
+def between(values, k, fraction):
+    return values[k] + fraction * (values[k + 1] - values[k])
+
+
+def loop_figures(f, T):
+    level, phase = loop_curves(f, T)
+    k, fraction = unity_crossing(level)
+    ugb = 10 ** between(np.log10(f), k, fraction)
+    return {"gain_db": level[0], "ugb_mhz": ugb / 1e6, "pm_deg": 180 + between(phase, k, fraction)}
+
+
+def gain_margin(f, T):
+    """Return minus the loop gain in dB where the phase first falls through -180 deg
+    above the unity-gain frequency."""
+    level, phase = loop_curves(f, T)
+    k_unity, fraction_unity = unity_crossing(level)
+    unity_phase = between(phase, k_unity, fraction_unity)
+    falls = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))
+    fractions = (phase[falls] + 180) / (phase[falls] - phase[falls + 1])
+    above = (falls > k_unity) | ((falls == k_unity) & (fractions > fraction_unity))
+
+    # Take an unstable loop's margin, which is negative, at the last fall below the crossing;
+    # the sign check at the lowest frequency leaves at least one fall there
+    if unity_phase <= -180:
+        k, fraction = falls[~above][-1], fractions[~above][-1]
+    elif np.any(above):
+        k, fraction = falls[above][0], fractions[above][0]
+    else:
+        ugb = 10 ** between(np.log10(f), k_unity, fraction_unity)
+        raise MeasureError(
+            f"the phase never reaches -180 deg between the unity-gain frequency ({ugb:.4g} Hz) "
+            f"and the end of the sweep ({f[-1]:.4g} Hz, {phase[-1]:.1f} deg), so the gain margin is unknown")
+    return -between(level, k, fraction)
 
 
 def check_level(start, stop):
@@ -160,7 +194,9 @@ def check_level(start, stop):
 
 def measure_loop(path, compare_hz=None):
     f, g_re, g_im, s_re, s_im = read_table(path, ["frequency", "g_re", "g_im", "s_re", "s_im"])
-    figures = loop_figures(f, -(g_re + 1j * g_im))
+    loop = -(g_re + 1j * g_im)
+    figures = loop_figures(f, loop)
+    figures["gm_db"] = gain_margin(f, loop)
     if compare_hz is None:
         return figures
 
@@ -275,7 +311,7 @@ def build_parser():
         "--file", metavar="PATH", help="table to read (default: $SIGNOFF_DIR/KIND.txt)")
     kinds = parser.add_subparsers(dest="kind", metavar="KIND", required=True)
 
-    loop = kinds.add_parser("loop", parents=[common], help="loop gain, bandwidth and phase margin")
+    loop = kinds.add_parser("loop", parents=[common], help="loop gain, bandwidth, phase and gain margin")
     loop.add_argument("--compare", type=finite, metavar="HZ",
                       help="also print the gain from the source at HZ and its difference")
     loop.set_defaults(run=lambda args, path: measure_loop(path, args.compare))

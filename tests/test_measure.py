@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -222,6 +223,7 @@ def test_reversal_rejects_a_bad_waveform(tmp_path, kind, message):
 A0 = 1e5
 P1 = 2 * np.pi * 10
 P2 = 2 * np.pi * 3e6
+P3 = 2 * np.pi * 20e6
 LOOP_NAMES = ["frequency", "g_re", "g_im", "s_re", "s_im"]
 
 
@@ -235,32 +237,37 @@ def loop_table(path, f, T, source):
     return write_table(path, LOOP_NAMES, [f, g.real, g.imag, source.real, source.imag])
 
 
-def test_loop_two_pole(tmp_path):
-    f = np.logspace(0, 9, 9 * 20 + 1)
-    path = loop_table(tmp_path / "loop.txt", f, two_pole(f, A0), two_pole(f, 0.9 * A0))
+def three_pole(f, gain, third):
+    return two_pole(f, gain) / (1 + 2j * np.pi * f / third)
 
-    # Solve |T(jw)| = 1 as a quadratic in w squared
-    a = 1 / (P1 * P2) ** 2
-    b = 1 / P1**2 + 1 / P2**2
-    c = 1 - A0**2
-    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+def test_loop_three_pole(tmp_path):
+    f = np.logspace(0, 9, 9 * 20 + 1)
+    path = loop_table(tmp_path / "loop.txt", f, three_pole(f, A0, P3), three_pole(f, 0.9 * A0, P3))
+
+    # Solve |T(jw)| = 1 on the exact loop, then the phase crossing in closed form
+    w = 2 * np.pi * brentq(lambda x: abs(three_pole(x, A0, P3)) - 1, 1e3, 1e9)
     ugb = w / (2 * np.pi) / 1e6
-    margin = 180 - math.degrees(math.atan(w / P1) + math.atan(w / P2))
-    gain = 20 * math.log10(abs(two_pole(f[0], A0)))
+    margin = 180 - math.degrees(math.atan(w / P1) + math.atan(w / P2) + math.atan(w / P3))
+    gain = 20 * math.log10(abs(three_pole(f[0], A0, P3)))
+    w180 = math.sqrt(P1 * P2 + P1 * P3 + P2 * P3)
+    gm = -20 * math.log10(abs(three_pole(w180 / (2 * np.pi), A0, P3)))
 
     figures = measure.measure_loop(path, compare_hz=f[0])
-    print(f"loop: ugb_mhz {figures['ugb_mhz']:.4f} ({ugb:.4f}), pm_deg {figures['pm_deg']:.2f} ({margin:.2f})")
+    print(f"loop: ugb_mhz {figures['ugb_mhz']:.4f} ({ugb:.4f}), pm_deg {figures['pm_deg']:.2f} ({margin:.2f}), "
+          f"gm_db {figures['gm_db']:.3f} ({gm:.3f})")
     assert figures["gain_db"] == pytest.approx(gain, abs=1e-3)
     assert figures["ugb_mhz"] == pytest.approx(ugb, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(margin, abs=1)
+    assert figures["gm_db"] == pytest.approx(gm, abs=0.05)
     assert figures["gain_src_db"] == pytest.approx(gain + 20 * math.log10(0.9), abs=1e-3)
     assert figures["gain_delta_db"] == pytest.approx(-20 * math.log10(0.9), abs=1e-3)
 
 
 def test_loop_compares_at_the_given_frequency(tmp_path):
     f = np.logspace(0, 9, 9 * 20 + 1)
-    source = two_pole(f, A0) * np.where(f < 10, 0.5, 1.0)
-    path = loop_table(tmp_path / "loop.txt", f, two_pole(f, A0), source)
+    source = three_pole(f, A0, P3) * np.where(f < 10, 0.5, 1.0)
+    path = loop_table(tmp_path / "loop.txt", f, three_pole(f, A0, P3), source)
     figures = measure.measure_loop(path, compare_hz=100)
     assert figures["gain_delta_db"] == pytest.approx(0, abs=1e-3)
     figures = measure.measure_loop(path, compare_hz=1)
@@ -284,6 +291,86 @@ def test_loop_without_unity_crossing(tmp_path, gain, top):
     path = loop_table(tmp_path / "loop.txt", f, T, T)
     with pytest.raises(MeasureError, match="never falls through 1"):
         measure.measure_loop(path)
+
+
+# gain margin
+
+SWEEP = np.logspace(-3, 9, 12 * 20 + 1)
+
+
+@pytest.mark.parametrize("gain, third", [(A0, P3), (2 * A0, P3), (3 * A0, 2 * np.pi * 8e6), (A0, 2 * np.pi * 60e6)])
+def test_gain_margin_three_pole(gain, third):
+    T = three_pole(SWEEP, gain, third)
+    w180 = math.sqrt(P1 * P2 + P1 * third + P2 * third)
+    expected = -20 * math.log10(abs(three_pole(w180 / (2 * np.pi), gain, third)))
+    found = measure.gain_margin(SWEEP, T)
+    print(f"three poles, gain {gain:g}, third pole {third / 2 / np.pi / 1e6:g} MHz: "
+          f"gm_db {found:.3f} ({expected:.3f})")
+    assert found == pytest.approx(expected, abs=0.05)
+
+
+def test_gain_margin_of_an_unstable_loop_is_negative():
+    # Three equal poles cross -180 deg at sqrt(3) times the pole, where the gain is an eighth
+    pole = 2 * np.pi * 1e5
+    for gain, expected in ((4, 20 * math.log10(2)), (16, -20 * math.log10(2))):
+        T = gain / (1 + 2j * np.pi * SWEEP / pole) ** 3
+        found = measure.gain_margin(SWEEP, T)
+        print(f"three equal poles, gain {gain}: gm_db {found:.3f} ({expected:.3f}), "
+              f"pm_deg {measure.loop_figures(SWEEP, T)['pm_deg']:.1f}")
+        assert found == pytest.approx(expected, abs=0.05)
+
+
+def bode(points):
+    """A loop whose gain in dB and phase in degrees are straight in log frequency between points."""
+    anchors, levels, phases = (np.array(column, dtype=float) for column in zip(*points))
+    level = np.interp(np.log10(SWEEP), np.log10(anchors), levels)
+    phase = np.interp(np.log10(SWEEP), np.log10(anchors), phases)
+    return 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(12, 8), (8, 12)])
+def test_gain_margin_takes_the_first_crossing(first, second):
+    # Unity at 1 MHz; -180 deg at 3 MHz, back to -150 deg, then -180 deg again at 30 MHz
+    T = bode([(1e-3, 100, -90), (1, 100, -90), (1e6, 0, -120), (1e6 * 10 ** 0.25, -first * 0.5, -165),
+              (1e6 * 10 ** 0.75, -first * 1.5, -195), (1e7, -first * 1.5 - 3, -150),
+              (1e7 * 10 ** 0.25, -second * 0.5 - 3, -165), (1e7 * 10 ** 0.75, -second * 1.5, -195),
+              (1e9, -second * 1.5 - 40, -300)])
+    found = measure.gain_margin(SWEEP, T)
+    print(f"two crossings, {first} dB then {second} dB: gm_db {found:.3f}")
+    assert found == pytest.approx(first, abs=1e-6)
+
+
+def test_gain_margin_skips_a_crossing_below_unity():
+    # Conditionally stable: -180 deg at 100 Hz with 40 dB of gain, back to -120 deg by unity
+    T = bode([(1e-3, 120, -90), (10, 60, -170), (1e3, 40, -190), (1e5, 20, -120), (1e6, 0, -140),
+              (1e7, -11, -180), (1e9, -51, -300)])
+    found = measure.gain_margin(SWEEP, T)
+    print(f"conditionally stable: gm_db {found:.3f}")
+    assert found == pytest.approx(11, abs=1e-6)
+
+
+def test_gain_margin_fails_when_the_sweep_ends_first(tmp_path):
+    # The phase reaches -180 deg at 7.7 MHz, so a sweep to 2 MHz holds no crossing
+    f = SWEEP[SWEEP <= 2e6]
+    path = loop_table(tmp_path / "loop.txt", f, three_pole(f, A0, P3), three_pole(f, A0, P3))
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        measure.measure_loop(path)
+    result = run_cli("loop", "--file", str(path), "--compare", "1")
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "never reaches -180" in result.stderr
+
+
+def test_gain_margin_fails_without_a_crossing():
+    # Two poles end at -180 deg without reaching it
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        measure.gain_margin(SWEEP, two_pole(SWEEP, A0))
+
+    # A dip under -180 deg below unity only leaves no margin to read
+    T = bode([(1e-3, 120, -90), (10, 60, -170), (1e3, 40, -190), (1e5, 20, -120), (1e6, 0, -140),
+              (1e9, -60, -170)])
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        measure.gain_margin(SWEEP, T)
 
 
 # wake
