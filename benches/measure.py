@@ -10,6 +10,7 @@ import numpy as np
 
 LAST = 1e-6
 BAND = 0.01
+PEAK_WINDOW = 20e-9
 FOLLOW_LIMIT = 5e-3
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -118,6 +119,39 @@ def settling_time(t, y, t0, t1, final, band):
     fraction = (edge - values[last]) / (values[last + 1] - values[last])
     instant = times[last] + fraction * (times[last + 1] - times[last])
     return instant - t0, True
+
+
+def integral_to(times, values, cumulative, x):
+    """Integral of the piecewise-linear waveform from its first time to each x."""
+    k = np.clip(np.searchsorted(times, x, side="right") - 1, 0, len(times) - 2)
+    return cumulative[k] + (x - times[k]) * (values[k] + np.interp(x, times, values)) / 2
+
+
+def moving_peak(t, y, t0, t1, width):
+    """Return the largest mean of y over a window of the given width inside t0 to t1, and its start."""
+    if not width > 0:
+        raise MeasureError(f"an averaging window of {width:g} s is not positive")
+    if t1 - t0 < width:
+        raise MeasureError(f"{t0:g} s to {t1:g} s is shorter than the {width:g} s averaging window")
+    times, values = window(t, y, t0, t1)
+    keep = np.concatenate(([True], np.diff(times) > 0))
+    times, values = times[keep], values[keep]
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
+
+    # Place the window's start or end on every sample
+    starts = np.concatenate((times, times - width))
+    starts = np.unique(starts[(starts >= t0) & (starts <= t1 - width)])
+
+    # Between those places the mean is quadratic in the start; add each interior maximum
+    slope = np.interp(starts + width, times, values) - np.interp(starts, times, values)
+    turns = np.flatnonzero((slope[:-1] > 0) & (slope[1:] < 0))
+    fraction = slope[turns] / (slope[turns] - slope[turns + 1])
+    starts = np.concatenate((starts, starts[turns] + fraction * (starts[turns + 1] - starts[turns])))
+
+    means = (integral_to(times, values, cumulative, starts + width)
+             - integral_to(times, values, cumulative, starts)) / width
+    best = int(np.argmax(means))
+    return means[best], starts[best]
 
 
 def largest_rise(t, y, t0, t1):
@@ -243,7 +277,7 @@ def measure_settle(path, up, down, end):
             "reversal_mv": reversal * 1e3}
 
 
-def measure_wake(path, edge, target, end):
+def measure_wake(path, edge, target, end, peak_window=PEAK_WINDOW):
     t, out, idd = read_table(path, ["time", "v(out)", "i(vdd)"])
     check_level(edge, end)
     if target == 0:
@@ -253,10 +287,22 @@ def measure_wake(path, edge, target, end):
     if not settled:
         note(f"the output has not settled by {end:g} s, so time_us is the whole interval")
 
+    # Check that vdd sources the settled current, since i(vdd) flows into the source
+    supply = -idd
+    settled_supply = mean_over(t, supply, end - LAST, end)
+    if settled_supply <= 0:
+        raise MeasureError(
+            f"vdd sinks {-settled_supply * 1e6:.3g} uA once settled, so i(vdd) has the wrong sign")
+
+    # Average the supply current over a moving window after the edge
+    peak, start = moving_peak(t, supply, edge, end, peak_window)
+
     return {
         "time_us": time * 1e6,
-        "idd_ua": abs(mean_over(t, idd, end - LAST, end)) * 1e6,
+        "idd_ua": settled_supply * 1e6,
         "ripple_mv": peak_to_peak(t, out, end - LAST, end) * 1e3,
+        "peak_ma": peak * 1e3,
+        "peak_at_us": (start + peak_window / 2 - edge) * 1e6,
     }
 
 
@@ -325,7 +371,9 @@ def build_parser():
     wake.add_argument("--edge", type=finite, required=True, metavar="T_PD")
     wake.add_argument("--target", type=finite, required=True, metavar="V")
     wake.add_argument("--end", type=finite, required=True, metavar="T_END")
-    wake.set_defaults(run=lambda args, path: measure_wake(path, args.edge, args.target, args.end))
+    wake.add_argument("--window", type=finite, default=PEAK_WINDOW, metavar="T",
+                      help="averaging window of the peak supply current (default: %(default)g s)")
+    wake.set_defaults(run=lambda args, path: measure_wake(path, args.edge, args.target, args.end, args.window))
 
     buffer = kinds.add_parser("buffer", parents=[common], help="settled error against the input")
     buffer.add_argument("--ends", nargs="+", type=finite, required=True, metavar="T")

@@ -1,14 +1,17 @@
-* Osalume wake-up, 1 nF range
+* Osalume wake-up
 
 .include $ROOT/analog/osalume_bias.spice
 .include $ROOT/analog/osalume_core.spice
 .include $ROOT/analog/osalume.spice
 .include $ROOT/benches/supply.inc
 
-* controls: power-down falls at 2 us, 1 nF range
+* 1 nF range unless a row sets range_1n
+.param range_1n=1
+
+* controls: power-down falls at 2 us
 vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rpd pdsrc pd 1k
-vrange rangesrc 0 {vdd}
+vrange rangesrc 0 {range_1n*vdd}
 rrange rangesrc range 1k
 
 * input at 0.9 V
@@ -16,7 +19,7 @@ vin insrc 0 0.9
 rin insrc inp 1k
 
 * line, discharged at the start
-cline out 0 1n
+cline out 0 {500p*(1+range_1n)}
 .ic v(out)=0
 
 * trim at code 128, decide and azero low

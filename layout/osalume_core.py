@@ -487,7 +487,7 @@ INPUT_N = [
     DUMMY_PAIR, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, DUMMY_PAIR,
     # cascode mirror: the cascodes interdigitated, the narrow lower pair side by side
     split("x1.xn1", 2), split("x1.xn2", 2), split("x1.xn2", 2), split("x1.xn1", 2),
-    "x1.xm3", "x1.xm4", "x1.xcv1", "x1.xcd",
+    "x1.xm3", "x1.xm4", "x1.xcd",
 ]
 
 # the DAC's upper switches and units, then the calibration switches, the folding
@@ -507,7 +507,7 @@ SIGNAL_N = [
     # class-AB NMOS stack and its range gates, MN beside its twin
     "xo.xpi", "xo.xgp1", "xo.xgn3", "xo.xgn2", "xo.xcfn", "xo.xn1",
     "xo.xsn", "xo.xmn", "xo.xmn2", "xo.xsn2",
-    "x2.xm1",
+    "x2.xs1", "x2.xm1",
     # the floating NMOS beside its twin, then FF1, which shares its drain
     "xo.xn2", "xo.xmnf", "xo.xmnf2", "xo.xcgn",
     "xf1.xm2", "xf1.xm4", "xf1.xm1", "xf1.xm3", "xf1.xl1", "xf1.xl3", "xf1.xs3", "xf1.xk",
@@ -519,7 +519,7 @@ SIGNAL_P = [
     "xo.xni", "xo.xcfp", "xo.xgp3", "xo.xgp2", "xo.xgn1", "xo.xp1",
     "xo.xsp", "xo.xmp", "xo.xmp2", "xo.xsp2", "xo.xcgp",
     # stage 2 load beside the stage 3 driver
-    "x2.xcv2", "x2.xm2", "x3.xs2", "x3.xm1", "x3.xm2"]
+    "x2.xcv1", "x2.xcv2", "x2.xm2", "x3.xs2", "x3.xm1", "x3.xm2"]
 RA_P = ["x3.xpass", "x3.xoff", "x3.xra", "x3.xra2", "x3.xcl", "x3.xran", "x3.xran2", "x3.xcln",
         "x3.xrb", "x3.xrb2", "x3.xcl2", "x3.xrbn", "x3.xrbn2", "x3.xcln2"]
 
@@ -757,14 +757,21 @@ def block_nets(under, over, mims):
     """Nets of a MIM block's channel from the bottom, column by column: the bottom plate
     of the column under it, the top plates' net, then the bottom plate of the column
     over it. A strap from below then never reaches past one from above at the same x,
-    and each top plate's track lies between its own bottom plates'."""
-    nets = []
+    and each top plate's track lies between its own bottom plates'. A net on more than
+    one plate, such as a rail, takes the level of its last place."""
+    nets, pairs = [], []
     for lower, upper in zip(under or [None] * len(over), over or [None] * len(under)):
         pins = [mims[column[0]]["pins"] for column in (lower, upper) if column]
         if len(pins) == 2 and pins[0][0] != pins[1][0]:
             raise ValueError("MIM columns over each other have different top plates")
         nets += ([pins[0][1]] if lower else []) + [pins[0][0]] + ([pins[-1][1]] if upper else [])
-    return list(dict.fromkeys(nets))
+        if lower and upper:
+            pairs.append((pins[0][1], pins[1][1]))
+    order = list(reversed(dict.fromkeys(reversed(nets))))
+    for below, above in pairs:
+        if below != above and order.index(below) > order.index(above):
+            raise ValueError("the straps of bottom plates %s and %s would overlap" % (below, above))
+    return order
 
 
 def mim_block_width(columns, mims):

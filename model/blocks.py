@@ -26,11 +26,18 @@ NODE_NETS = {
     "vfp2": ("xo_vfp2", "xo.vfp2"),
     "vfn2": ("xo_vfn2", "xo.vfn2"),
 }
+
+# bias lines between the bias block and the core, probed at the buffer's level. They gate
+# the folding sources and cascodes of both halves, so left free they couple the folding
+# nodes through a pole near 1 MHz, and read there the folding nodes' capacitances were
+# not positive definite under the stage 1 tail fault
+BIAS_NODES = ("pb", "pc")
+
 # The floating pair's gates and stage 1's folding nodes are nodes of their own.
 # Folded into gp and gn, the gates leave a capacitance matrix that is not positive
 # definite in the 1 nF range; folded into v1 and d, the folding nodes take stage
 # 1's excess phase with them, and the phase margin reads 3 deg high.
-NODES_500P = ("v1", "d", "v2", "gp", "m", "gn", "mn", "out", "vfp", "vfn", "fold1", "fold2")
+NODES_500P = ("v1", "d", "v2", "gp", "m", "gn", "mn", "out", "vfp", "vfn", "fold1", "fold2", "pb", "pc")
 NODES_1N = NODES_500P + ("m2", "mn2", "vfp2", "vfn2")
 
 # analysis points; the loop break is open above 1 Hz
@@ -61,6 +68,8 @@ def is_extracted(netlist_text):
 def probe(node, extracted):
     if node == "out":
         return "out"
+    if node in BIAS_NODES:
+        return "xdut." + node
     return "xdut.xc." + NODE_NETS[node][0 if extracted else 1]
 
 

@@ -1,4 +1,5 @@
-# Wiring capacitance of the extracted core against the schematic's estimates
+# Wiring capacitance of the extracted core against the schematic's estimates, or of two
+# extractions side by side: net_caps.py --compare BEFORE.spice AFTER.spice
 
 import collections
 import os
@@ -90,7 +91,30 @@ def wiring(path, cell=CELL):
     return total, to_ground, plates
 
 
+# nets of the signal path and the comparator's sensed node, for two drawings side by side
+COMPARED = ["v1", "v2", "d", "gp", "gn", "x3_m", "x3_mn", "x3_m2", "x3_mn2", "fold1", "fold2",
+            "out", "xk_in1"]
+
+
+def compare(before_path, after_path):
+    """Print the wiring of two extractions of the core side by side."""
+    before, before_rails, _ = wiring(before_path)
+    after, after_rails, _ = wiring(after_path)
+    print("| Net | Before: wiring (fF) | to the rails | After: wiring (fF) | to the rails | Change |")
+    print("|---|---|---|---|---|---|")
+    for net in COMPARED:
+        for table, path in ((before, before_path), (after, after_path)):
+            if net not in table:
+                sys.exit("net %s is not in %s" % (net, path))
+        print("| %s | %.1f | %.1f | %.1f | %.1f | %+.0f%% |" % (
+            net, before[net], before_rails[net], after[net], after_rails[net],
+            100.0 * (after[net] / before[net] - 1.0)))
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--compare":
+        compare(sys.argv[2], sys.argv[3])
+        return
     path = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/osalume_core.spice"
     total, to_ground, plates = wiring(path)
     if not total:

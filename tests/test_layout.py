@@ -57,3 +57,29 @@ def test_floorplan_holds_every_core_device(tmp_path):
     subckts = layout_script.read_netlists()
     assert set(subckts["osalume_core"]["ports"]) <= labels
     assert not math.isclose(cell.dbbox().area(), 0.0)
+
+
+def mim_units(**pins):
+    return {name: {"pins": list(nets), "w": 25, "l": 25} for name, nets in pins.items()}
+
+
+def test_block_nets_keep_bottom_plates_apart():
+    mims = mim_units(b1=("gp", "m2"), a1=("gp", "m"), b2=("gn", "mn2"), a2=("gn", "mn"))
+    nets = layout_script.block_nets([("b1",), ("b2",)], [("a1",), ("a2",)], mims)
+    print("channel from the bottom:", nets)
+    assert nets == ["m2", "gp", "m", "mn2", "gn", "mn"]
+
+
+def test_block_nets_put_a_shared_rail_at_its_last_place():
+    mims = mim_units(b1=("gp", "m2"), a1=("gp", "vss"), b2=("gn", "mn2"), a2=("gn", "vss"))
+    nets = layout_script.block_nets([("b1",), ("b2",)], [("a1",), ("a2",)], mims)
+    print("channel from the bottom:", nets)
+    assert nets == ["m2", "gp", "mn2", "gn", "vss"]
+
+
+def test_block_nets_refuse_overlapping_straps():
+    mims = mim_units(b1=("gp", "x"), a1=("gp", "y"), b2=("gn", "y"), a2=("gn", "z"), b3=("gq", "w"),
+                     a3=("gq", "x"))
+    print("a lower plate's net placed after the upper plate's net at one x")
+    with pytest.raises(ValueError, match="overlap"):
+        layout_script.block_nets([("b1",), ("b2",), ("b3",)], [("a1",), ("a2",), ("a3",)], mims)

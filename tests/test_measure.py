@@ -388,6 +388,116 @@ def test_wake(tmp_path):
     assert figures["time_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.02)
     assert figures["idd_ua"] == pytest.approx(350, rel=1e-3)
     assert figures["ripple_mv"] == pytest.approx(0.2, rel=0.02)
+    assert figures["peak_ma"] == pytest.approx(0.35, rel=1e-3)
+
+
+WAKE_EDGE, WAKE_END = 2e-6, 30e-6
+WAKE_NAMES = ["time", "v(out)", "i(vdd)"]
+
+
+def wake_table(path, pulses, settled=-200e-6):
+    """A wake-up whose supply draws rectangular or triangular pulses on a settled current."""
+    # Mark each corner, and a point 0.1 ps outside each box edge so that the edges are sharp
+    marks = [WAKE_EDGE]
+    for start, width, _, _ in pulses:
+        marks += [start - 1e-13, start, start + width / 2, start + width, start + width + 1e-13]
+    t = time_grid(WAKE_END, 5e-9, marks=marks)
+    out = np.where(t > WAKE_EDGE, 0.9 * (1 - np.exp(-(t - WAKE_EDGE) / 0.3e-6)), 0.0)
+    idd = np.where(t > WAKE_EDGE, settled, 0.0)
+    for start, width, height, shape in pulses:
+        inside = (t >= start) & (t <= start + width)
+        if shape == "box":
+            idd[inside] -= height
+        else:
+            idd[inside] -= height * (1 - np.abs(t[inside] - start - width / 2) / (width / 2))
+    return write_table(path, WAKE_NAMES, [t, out, idd])
+
+
+def test_wake_peak_of_a_long_pulse(tmp_path):
+    path = wake_table(tmp_path / "wake.txt", [(2.2e-6, 100e-9, 5e-3, "box")])
+    figures = measure.measure_wake(path, WAKE_EDGE, 0.9, WAKE_END)
+    print(f"wake: peak_ma {figures['peak_ma']:.4f} at {figures['peak_at_us']:.3f} us for a 5 mA, 100 ns pulse")
+    assert figures["peak_ma"] == pytest.approx(5.2, rel=1e-6)
+    assert 0.21 <= figures["peak_at_us"] <= 0.29
+
+
+def test_wake_peak_averages_a_short_spike(tmp_path):
+    # 10 mA for 5 ns carries a quarter of 10 mA over 20 ns
+    path = wake_table(tmp_path / "wake.txt", [(2.5e-6, 5e-9, 10e-3, "box")])
+    figures = measure.measure_wake(path, WAKE_EDGE, 0.9, WAKE_END)
+    print(f"wake: peak_ma {figures['peak_ma']:.4f} for a 10 mA, 5 ns spike")
+    assert figures["peak_ma"] == pytest.approx(2.5 + 0.2, rel=1e-4)
+
+    figures = measure.measure_wake(path, WAKE_EDGE, 0.9, WAKE_END, peak_window=10e-9)
+    print(f"wake: peak_ma {figures['peak_ma']:.4f} over 10 ns")
+    assert figures["peak_ma"] == pytest.approx(5 + 0.2, rel=1e-4)
+
+
+def test_wake_peak_of_a_triangle(tmp_path):
+    # The best 20 ns window is centred on the apex of a 100 ns triangle, and holds 0.9 of its height
+    path = wake_table(tmp_path / "wake.txt", [(2.3e-6, 100e-9, 4e-3, "triangle")])
+    figures = measure.measure_wake(path, WAKE_EDGE, 0.9, WAKE_END)
+    print(f"wake: peak_ma {figures['peak_ma']:.5f} at {figures['peak_at_us']:.4f} us for a 4 mA triangle")
+    assert figures["peak_ma"] == pytest.approx(0.9 * 4 + 0.2, rel=1e-6)
+    assert figures["peak_at_us"] == pytest.approx(0.35, abs=1e-4)
+
+
+@pytest.mark.parametrize("heights", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_wake_peak_takes_the_larger_pulse(tmp_path, heights):
+    pulses = [(2.2e-6, 50e-9, heights[0], "box"), (4e-6, 50e-9, heights[1], "box")]
+    figures = measure.measure_wake(wake_table(tmp_path / "wake.txt", pulses), WAKE_EDGE, 0.9, WAKE_END)
+    print(f"wake: peak_ma {figures['peak_ma']:.4f} at {figures['peak_at_us']:.3f} us for pulses {heights}")
+    assert figures["peak_ma"] == pytest.approx(3.2, rel=1e-6)
+    assert figures["peak_at_us"] == pytest.approx(0.225 if heights[0] > heights[1] else 2.025, abs=0.016)
+
+
+def test_wake_peak_ignores_current_before_the_edge(tmp_path):
+    path = wake_table(tmp_path / "wake.txt", [(1e-6, 100e-9, 8e-3, "box"), (2.5e-6, 100e-9, 1e-3, "box")])
+    figures = measure.measure_wake(path, WAKE_EDGE, 0.9, WAKE_END)
+    print(f"wake: peak_ma {figures['peak_ma']:.4f} with 8 mA before the edge")
+    assert figures["peak_ma"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_wake_peak_rejects_a_reversed_supply(tmp_path):
+    lines = wake_table(tmp_path / "wake.txt", [(2.2e-6, 100e-9, 5e-3, "box")]).read_text().splitlines()
+    flipped = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        flipped.append(" ".join(fields[:2] + [f"{-float(fields[2]): .8e}"]))
+    path = tmp_path / "flipped.txt"
+    path.write_text("\n".join(flipped) + "\n")
+    with pytest.raises(MeasureError, match="wrong sign"):
+        measure.measure_wake(path, WAKE_EDGE, 0.9, WAKE_END)
+
+
+@pytest.mark.parametrize("window, message", [(0.0, "not positive"), (-20e-9, "not positive"),
+                                             (40e-6, "shorter than")])
+def test_wake_peak_rejects_a_bad_window(tmp_path, window, message):
+    path = wake_table(tmp_path / "wake.txt", [(2.2e-6, 100e-9, 5e-3, "box")])
+    with pytest.raises(MeasureError, match=message):
+        measure.measure_wake(path, WAKE_EDGE, 0.9, WAKE_END, peak_window=window)
+
+
+def test_cli_wake_prints_the_peak(tmp_path):
+    path = wake_table(tmp_path / "wake.txt", [(2.2e-6, 100e-9, 5e-3, "box")])
+    result = run_cli("wake", "--file", str(path), "--edge", str(WAKE_EDGE), "--target", "0.9",
+                     "--end", str(WAKE_END))
+    assert result.returncode == 0
+    figures = figures_from(result.stdout)
+    assert set(figures) == {"time_us", "idd_ua", "ripple_mv", "peak_ma", "peak_at_us"}
+    assert figures["peak_ma"] == pytest.approx(5.2, rel=1e-5)
+
+
+@pytest.mark.parametrize("kind", ["missing column", "garbled row", "short row", "nan", "header only"])
+def test_cli_wake_rejects_bad_tables(tmp_path, kind):
+    lines = wake_table(tmp_path / "wake.txt", [(2.2e-6, 100e-9, 5e-3, "box")]).read_text().splitlines()
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(corrupt(lines, kind)) + "\n")
+    result = run_cli("wake", "--file", str(path), "--edge", str(WAKE_EDGE), "--target", "0.9",
+                     "--end", str(WAKE_END))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert result.stderr.strip()
 
 
 # buffer

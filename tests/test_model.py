@@ -249,3 +249,12 @@ def test_mode_above_the_band_is_reflected():
     assert reflected.reflected == 1
     assert np.max(reflected.poles().real) < 0
     assert (ugb, margin) == pytest.approx(model.margins()[1:], rel=1e-6)
+
+
+def test_bias_lines_are_probed_where_the_bias_meets_the_core():
+    for extracted in (True, False):
+        probes = [blocks.probe(node, extracted) for node in ("pb", "pc", "fold1")]
+        print("extracted" if extracted else "schematic", probes)
+        assert probes[:2] == ["xdut.pb", "xdut.pc"]
+        assert probes[2] == "xdut.xc.fold1"
+    assert {"pb", "pc"} <= set(blocks.NODES_500P) <= set(blocks.NODES_1N)

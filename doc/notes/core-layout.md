@@ -2,15 +2,15 @@
 
 The core is drawn by layout/osalume_core.py, a klayout.db script that writes build/gds/osalume_core.gds with `make gds`. It reads the device sizes from the schematic netlists under analog/, so that a size changes in one place, and places them in the order of its floorplan lists.
 
-Every NMOS sits in one row at the bottom and every PMOS in a row of n-well islands at the top, with a channel of met3 tracks between them, one track a net. Each device terminal drops straight to its track, in met2 from the NMOS row and in met4 from the PMOS row, so the two kinds of drop never meet. Devices are split into fingers of at most 6 um, which keeps every diffusion within reach of its tap. The MIM arrays stand to the right in columns of two units, over clear substrate, and reach the lowest tracks of the channel through met4 straps beside them.
+The core is a floorplan of four groups stacked from the bottom (the comparator, stage 1 with the DAC's upper units, the signal path, and the DAC's reference and lower units), each with a row of NMOS under its own channel of met3 tracks and a row of PMOS in n-well islands over it, with a spine of met2 lines at the right for the nets between groups and the MIM arrays beyond it. doc/notes/compact-floorplan.md gives the floorplan and why it replaced the first drawing, which stood in one NMOS row and one PMOS row 1239.6 um long. Each device terminal drops straight to its track, in met2 from the row under the channel and in met4 from the row over it, so the two kinds of drop never meet. Devices are split into fingers of at most 6 um, which keeps every diffusion within reach of its tap, and a source on the body net of its island is joined to the tap strip beside it rather than to a track.
 
-The offset trim adds three blocks. The comparator stands at the left end of the core, with its three MIM capacitors beside it, so that its tracks share the lowest levels with the buffer's MIM nets where their spans allow and never run beside the amplifier's. The trim DAC follows, its reference mirrors in the NMOS row and its PMOS units in the n-well row, the upper bits' units interdigitated between their two diode units and the lower bits' between their eight, each group followed by its steering switches. The calibration switches sit next to the input pair, and the DAC's two output cascodes next to the folding sources. The tracks are stacked in groups: the MIM nets lowest, then the logic nets (the code, decide, azero, cmp and the comparator's internal logic) with a free track on each side, then d on a track of its own, then the rest, and on top, nearest the PMOS row, the folding nodes, the DAC's buses and its steered nets, whose drops then stay short.
+Within a group the tracks are stacked in sets: the MIM nets lowest, then the logic nets (the code, decide, azero, cmp and the comparator's internal logic) with a free track on each side, then d and gn each alone between free levels, then the rest, and on top, nearest the PMOS row, the folding nodes, the DAC's buses and its steered nets, whose drops then stay short. The comparator's floating inputs keep their drops 2.4 um apart.
 
-Matching follows the architecture plan. The input pair is drawn as four units a side in the order ABBA ABBA with a dummy at each end, inside a p-tap guard ring with the rest of stage 1's NMOS. The folding sources (ABBA) and the cascode mirror (ABBA) are interdigitated. Each stack device sits beside its output twin, and stage 2's load beside stage 3's driver. Each floating PMOS has its own n-well tied to gp, and the PMOS stack device that twins them has its own well on its source. Only vss taps the substrate.
+Matching follows the architecture plan. The input pair is drawn as four units a side in the order ABBA ABBA with a dummy at each end, inside a p-tap guard ring with the rest of stage 1's NMOS. The folding sources (ABBA) and the cascode mirror (ABBA) are interdigitated, and so are the DAC's upper units between their two diode units and its lower units between their eight. Each stack device sits beside its output twin, and stage 2's load beside stage 3's driver. Each floating PMOS has its own n-well tied to gp, and the PMOS stack device that twins them has its own well on its source. Only vss taps the substrate.
 
-## Extraction against the estimates
+## Extraction against the estimates, one-row drawing
 
-The table compares the wiring capacitance that Magic extracts (capacitance only) with the wire loads that the schematic carried before the core was drawn. The capacitance between the two plates of a MIM array is listed apart, because it adds about 5% to Cm and Ca rather than loading a node. Figures are from `python3 scripts/net_caps.py build/signoff/osalume_core/netlists/osalume_core.spice` on the extraction written by `signoff run signoff/osalume_core.toml` at the commit that adds the trim, with the offset trim drawn. The last four nets came with the trim and had no estimate: the folding nodes, the fb device's gate behind the calibration switches, and the comparator's input behind its 1 pF series capacitor from out, the sensed node.
+This section is the record of the first drawing, in one NMOS row and one PMOS row; doc/notes/compact-floorplan.md sets the floorplan's wiring beside it. The table compares the wiring capacitance that Magic extracts (capacitance only) with the wire loads that the schematic carried before the core was drawn. The capacitance between the two plates of a MIM array is listed apart, because it adds about 5% to Cm and Ca rather than loading a node. Figures are from `python3 scripts/net_caps.py build/signoff/osalume_core/netlists/osalume_core.spice` on the extraction written by `signoff run signoff/osalume_core.toml` at the commit that adds the trim, with the offset trim drawn. The last four nets came with the trim and had no estimate: the folding nodes, the fb device's gate behind the calibration switches, and the comparator's input behind its 1 pF series capacitor from out, the sensed node.
 
 | Net | Estimate (fF) | Extracted wiring (fF) | of which to the rails (fF) | Between MIM plates (fF) |
 |---|---|---|---|---|
@@ -37,6 +37,6 @@ Cm was raised from 5.8 pF to 7.2 pF (four 30 um units instead of 27 um), which b
 
 ## Area
 
-The core measures 1239.6 um by 89.9 um, 111,440 um² (figure osalume_core.area_um2 of `signoff run signoff/osalume_core.toml` at the commit that adds the trim), against 516.7 um by 84.3 um (43,555 um²) before it. The trim DAC's PMOS units, switches and reference devices take about 465 um of the row length and the comparator with its capacitors about 210 um. Because the NMOS row has to put stage 1 under the folding sources, it leaves a long gap under the DAC. Folding the rows would shorten the tracks and their capacitance, but it has not been tried.
+The core measures 310.6 um by 187.6 um, 58,280 um² (figure osalume_core.area_um2 of `signoff run signoff/osalume_core.toml` at the commit that adds the floorplan's wake-up clamp), with an outline of 1.66 to 1. The one-row drawing measured 1239.6 um by 89.9 um (111,440 um²), and the core before the trim 516.7 um by 84.3 um (43,555 um²).
 
 ![Core layout](../osalume_core_layout.png)

@@ -31,3 +31,9 @@ The first sign-off run with the planted stage 1 tail fault stopped at ff_hot, wh
 The third attempt on the falling step's slope reversal (note on class-AB ringing) halved FF1's signal device. The transistors' falling step then stayed inside the 1% band after its first entry and settled 0.13 us to 0.17 us sooner, while the model's step hardly moved, so model_settling missed at ff_cold (16.8%), ff_hot (17.5%) and ss_cold_lowrc (16.7%). The model lags the transistors at the fast corners in both directions (8% on the rising step at ff_hot in the same run). Saved inner nodes at ff_hot show why. As slewing starts, gp and gn ring near 7 MHz and gn first rises 0.2 V, twice its level during slewing, so the output falls about 40 mV faster than the model in the first 0.25 us, and as slewing ends the transistors' d returns within about 70 ns while the model's takes about 0.3 us. The model is linearised at the final level with the class-AB stage at rest, and during slewing gp swings 0.15 V in the model against 0.055 V in the transistors. Before the attempt, the falling step's ring took the transistors out of the band again and hid that lag.
 
 No fix was made, because the change was not kept. A circuit whose falling step enters the band on its first approach at ff_cold needs a model whose large-signal step follows the output stage during slewing, or a better damped inner loop. Halving the drawn wiring on copies of the extracted netlists gave such a loop, and its falling step settled in 1.13 us at ff_cold against the model's 1.19 us for the circuit as drawn; the model was not run on those copies.
+
+## A mode at 152 MHz through the bias lines
+
+The first sign-off run on the compact floorplan gave no figure under the stage 1 tail fault at any corner: the model found a real open-loop pole at +152 MHz, below the 500 MHz band where modes are reflected. Its mode lay on fold1, fold2 and d. Read at 1 MHz, the capacitance matrix's block of the two folding nodes was not positive definite (74.7 fF and 121.6 fF on the diagonal, 106 fF between them at tt with the fault, against 94.7 fF, 132.8 fF and 65 fF without it). A sweep of that block from 10 Hz to 100 MHz showed the coupling between the folding nodes rising from 43 fF to 106 fF near 1 MHz and turning into a conductance above it, the mark of a node with its pole near 1 MHz that both halves share. Those are the bias lines pb and pc, which gate the folding sources, the cascodes and the DAC's two output cascodes on both sides and are held only by the bias block. The fault puts 0.9 uA more through each cascode, which raises that coupling.
+
+pb and pc are now nodes of the model of their own, probed at the buffer's level, where the bias block meets the core. With them held, the coupling of the folding nodes is 32 fF at 1 MHz under the fault, the block is definite, and the pole is gone. On the circuit as drawn the model's bandwidth and phase margin moved by under 0.1% and 0.03 deg at every corner (`signoff sim signoff/osalume.toml model`, extracted core), and under the fault model_ugb_500p misses at seven corners of eight (0.60 MHz at ss_hot).
