@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7 and T1 to T12 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. A fourth review, of the drawn trim, added V1 to V13, of which V1 to V3 and V13's layout part are answered here; the compact floorplan that answers them added C1 to C3. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7, T1 to T12, V1 to V3, V13 and C1 to C3 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -176,4 +176,39 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - In a sign-off run with FF1's signal device halved, a change that was not kept, settle_down_reversal was met at every corner on the extracted core, but the falling step then settled at its first entry into the 1% band, 0.17 us to 0.21 us before the model's step, and model_settling missed at ff_cold, ff_hot and ss_cold_lowrc (17.5% at ff_hot). The model's agreement on that step at the fast corners had rested on the transistors' ring.
      - minor
      - No fix yet, and the change was not kept (notes on class-AB ringing and on the model). The model is linearised with the class-AB stage at rest and lags the transistors by about 0.1 us at the fast corners in both directions. A better damped inner loop, which halving the drawn wiring gave on copies of the extracted netlists, or a model that follows the output stage during slewing, must come with any circuit that enters the band on its first approach.
-     - model_settling at every corner; settle_down_reversal stays on the pending list.
+     - model_settling at every corner; settle_down_reversal, met since the compact floorplan (V1).
+   * - V1
+     - The open loop of the one-row core had a lightly damped pair at 4 to 6 MHz: 7.6 dB of gain margin at ff_cold in the 500 pF range, 7.6 dB least over 30 samples at ss_cold_lowrc, and every step ending in a ring near 4 MHz that settle_down_reversal read as 4.2 mV at ff_cold.
+     - major
+     - The cause was the drawing's wiring, spread over gp, Ra's middle nodes, d, gn and v2 (halving it on copies of the extracted netlists met both rows). The core was redrawn as a compact floorplan (V2), which took the margin at ff_cold to 9.4 dB, and stage 3 now runs near 26 uA with stage 2's load twice as wide, which damps the inner loop; each step is recorded with its figure in the note on the compact floorplan. The gain margin is at least 11.2 dB (ff_cold, 500 pF) and 14.5 dB (1 nF), 10.8 dB least over the samples, and settle_down_reversal is 0 at every corner, with every phase-margin, bandwidth, settling and mismatch row still met.
+     - gain_margin_500p, gain_margin_1n and their mismatch rows at ff_cold and ss_cold_lowrc (30 samples); settle_down_reversal; the sign-off run of commit 0d8bbe1.
+   * - V2
+     - The core was one NMOS row and one PMOS row with full-length tracks, 1239.6 um by 89.9 um (0.111 mm², 13.8 to 1).
+     - major
+     - A floorplan of four groups, each with short rows under and over its own channel, a spine for the nets between groups, and the MIM arrays beside it: 310.6 um by 187.6 um, 58,280 um², 1.66 to 1. The matching is kept as before. The note on the compact floorplan sets the wiring of v1, v2, d, gp, gn, Ra's middle nodes, the folding nodes, out and the comparator's sensed node beside the one-row drawing's (gp 176.9 fF to 83.2 fF, out 285.9 fF to 215.2 fF; v1 grew from 65.5 fF to 80.9 fF).
+     - The goal osalume_core.area_um2 (at most 60,000 um²) and the row outline_ratio (benches/outline.py, at most 3) in signoff/osalume_core.toml, with DRC and LVS; ``python3 scripts/net_caps.py --compare`` for the table.
+   * - V3
+     - Waking from power-down, the output jumped from 0 V to 0.7 V in about 0.1 us and turned back by about 80 mV, and the supply current peaked at 5.3 mA to 10.0 mA for about 100 ns, because v1 was clamped to vss and MP charged the line at its full current.
+     - major
+     - v1 is clamped to vdd in power-down and stage 2's driver is switched at its source, so that after pd falls stage 3 holds MP off and stage 1 slews v1 down through Cm (note on the supply current while waking). The peak, averaged over 20 ns, is at most 1.72 mA (ff_cold, 1 nF) and the output climbs without turning back; wake_1n is at most 5.7 us.
+     - wake_peak_current at every corner in both ranges; wake_1n; pd_current and pd_output.
+   * - V13
+     - The MIM arrays could stand over the DAC's gates, and Cm's bottom plates are on out, which moves 0.5 V a step; a few femtofarads onto the gates would move the unit currents (estimate).
+     - major
+     - Layout part: the buffer's MIM arrays stand right of the spine, apart from every device, and no diffusion, poly, li, met1, met2 or well lies within 0.5 um of any MIM unit's outline in the GDS, the comparator's included (a KLayout region check of the drawing of commit 0d8bbe1). The spine puts vss and vdd between the DAC's and stage 1's lines and those of out, v1, d, gp, gn and Ra's middle nodes. Read from the extraction of commit 0d8bbe1, the upper units' gate net dg has 0.24 fF in all to out, m, mn, m2 and mn2 (and 0.38 fF to v1), and the lower units' gate net dl none. The filter on the gates and the rows dac_gate_coupling and trim_hold come with the trim's next step.
+     - The extraction of commit 0d8bbe1 read with ``scripts/net_caps.py``'s couplings; dac_gate_coupling and trim_hold are not built yet.
+   * - C1
+     - The planted fault that puts Ca's bottom plates on vss drew a layout that failed LVS, because the MIM block's channel shared vss between two columns at its first place and a bottom plate's strap from below reached past one from above, shorting mn2 to vss.
+     - minor
+     - A net on more than one plate takes the level of its last place, and the script refuses an order whose straps would overlap (note on the compact floorplan).
+     - The fault ca_bottom_plate_on_vss (pm_500p); tests/test_layout.py's block_nets cases.
+   * - C2
+     - Under the planted stage 1 tail fault the model found an open-loop pole at +152 MHz at every corner and gave no figure, because the bias lines pb and pc, left free, coupled the folding nodes through a pole near 1 MHz and made their capacitances, read at 1 MHz, indefinite.
+     - minor
+     - pb and pc are nodes of the model of their own (note on the model). The model's figures moved by under 0.1% on the circuit as drawn, and the fault misses model_ugb_500p at seven corners.
+     - The fault stage1_tail_two_units_model; model_ugb_500p and model_settling.
+   * - C3
+     - With stage 3's and FF1's range fingers larger, the output's excursion when the range pin changes while active grew from 17 mV to 45 mV (ss_cold).
+     - minor
+     - No fix: it is back within 0.32 mV 10 us later, and the datasheet advises changing range between frames. No row bounds the excursion itself.
+     - range_change_active; the range bench's excursions in the datasheet.

@@ -154,8 +154,9 @@ def transistor_figure(values, row, corner):
 
 
 def other_tables(spec, values, order):
-    lines = ["Peak supply current after the power-down pin falls, 1 nF range and load, line from 0 V "
-             "(wake bench, extracted core):", "",
+    lines = ["Instantaneous peak of the supply current after the power-down pin falls, 1 nF range and "
+             "load, line from 0 V (wake bench, extracted core); the row wake_peak_current averages it "
+             "over 20 ns:", "",
              "| Corner | Peak (mA) |", "|---|---|"]
     lines += [f"| {corner} | {number(peak)} |" for corner, peak in wake_peaks(spec, order)]
 

@@ -1,6 +1,6 @@
 # Osalume reference buffer datasheet
 
-Osalume is a unity-gain buffer on SKY130 for the column ramp and reference line of a CMOS image sensor. It drives 500 pF, or 1 nF with its range pin high, settles a 0.5 V step to 1% in under 1.7 us, and draws 191 uA at 1.8 V in the 1 nF range. Between frames it is powered down to under 1 uA with its output at high impedance, and it wakes in under 1.6 us. An 8-bit offset trim with its calibration switches and comparator is built in, and the logic that runs its search comes next.
+Osalume is a unity-gain buffer on SKY130 for the column ramp and reference line of a CMOS image sensor. It drives 500 pF, or 1 nF with its range pin high, settles a 0.5 V step to 1% in under 1.7 us, and draws 226 uA at 1.8 V in the 1 nF range. Between frames it is powered down to under 1 uA with its output at high impedance, and it wakes in under 6 us without a current spike on the supply. An 8-bit offset trim with its calibration switches and comparator is built in, and the logic that runs its search comes next.
 
 The amplifier has four inverting stages in unity-gain feedback and a single Miller capacitor, Cm, from the output to the first stage's output. A series RC load on the third stage, a MIM capacitor Ca with an active triode resistor Ra, and two common-source feedforward stages, FF1 and FF2, cancel the two pole-zero pairs that four stages would otherwise leave inside the loop's bandwidth.
 
@@ -56,96 +56,101 @@ The corners are the specification's five (tt at 1.8 V and 27 C; ss at 1.62 V and
 Each row is a row of the specification or of the project, judged by `signoff run signoff/osalume.toml`. Min and max are over the eight corners (or over the 30 mismatch samples, where the row has samples), and typ is the tt figure (both ranges where the row has both). "Extracted core" means the drawn core from its capacitance-only extraction by Magic with the bias as schematic, which is what each run folder's cells.spice holds. "Model" means the Python model, whose parameters come from block simulations of that same netlist at the same corner.
 
 <!-- characteristics: written by scripts/datasheet_table.py -->
-Figures from sign-off run of commit 13e7497 (`signoff run signoff/osalume.toml`).
+Figures from `signoff run signoff/osalume.toml` on the circuit, layout, model and benches of commit 0d8bbe1.
 
 | Row | Figure | Min | Typ | Max | Limit | Unit | From | Note |
 |---|---|---|---|---|---|---|---|---|
-| ugb_500p | Unity-gain bandwidth, 500 pF range and load | 1.23 | 1.50 | 1.83 | ≥ 1 | MHz | extracted core |  |
-| ugb_1n | Unity-gain bandwidth, 1 nF range and load | 1.19 | 1.45 | 1.74 | ≥ 0.6 | MHz | extracted core |  |
-| pm_500p | Phase margin, 500 pF range and load | 69.1 | 81.4 | 87.3 | ≥ 55 | deg | extracted core |  |
-| pm_1n | Phase margin, 1 nF range and load | 72.1 | 82.5 | 87.6 | ≥ 55 | deg | extracted core |  |
-| gain_500p | Open-loop DC gain, output at 0.9 V, 500 pF range | 116 | 122 | 123 | ≥ 85 | dB | extracted core |  |
-| gain_1n | Open-loop DC gain, output at 0.9 V, 1 nF range | 116 | 122 | 123 | ≥ 85 | dB | extracted core |  |
-| stable_500p | Output peak-to-peak over the last 1 us of each settled level, 500 pF range and load | 3.2e-06 | 0.000116 | 0.000116 | ≤ 0.5 | mV | extracted core |  |
-| stable_1n | Output peak-to-peak over the last 1 us after wake-up, 1 nF range and load | 4e-08 | 4.3e-07 | 1.87e-06 | ≤ 0.5 | mV | extracted core |  |
-| wake_1n | Wake-up from power-down to 1% of 0.9 V, output from 0 V, 1 nF range and load | 1.07 | 1.21 | 1.53 | ≤ 20 | us | extracted core |  |
-| settle_up | 1% settling of a 0.8 V to 1.3 V step, 500 pF range and load | 1.09 | 1.36 | 1.62 | ≤ 3 | us | extracted core |  |
-| settle_down | 1% settling of a 1.3 V to 0.8 V step, 500 pF range and load | 1.15 | 1.30 | 1.56 | ≤ 3 | us | extracted core |  |
+| ugb_500p | Unity-gain bandwidth, 500 pF range and load | 1.10 | 1.36 | 1.66 | ≥ 1 | MHz | extracted core |  |
+| ugb_1n | Unity-gain bandwidth, 1 nF range and load | 1.08 | 1.33 | 1.63 | ≥ 0.6 | MHz | extracted core |  |
+| pm_500p | Phase margin, 500 pF range and load | 73.1 | 82.7 | 86.5 | ≥ 55 | deg | extracted core |  |
+| pm_1n | Phase margin, 1 nF range and load | 74.6 | 83.1 | 86.5 | ≥ 55 | deg | extracted core |  |
+| gain_500p | Open-loop DC gain, output at 0.9 V, 500 pF range | 116 | 120 | 121 | ≥ 85 | dB | extracted core |  |
+| gain_1n | Open-loop DC gain, output at 0.9 V, 1 nF range | 116 | 120 | 121 | ≥ 85 | dB | extracted core |  |
+| stable_500p | Output peak-to-peak over the last 1 us of each settled level, 500 pF range and load | 2.01e-06 | 1.79e-05 | 0.000366 | ≤ 0.5 | mV | extracted core |  |
+| stable_1n | Output peak-to-peak over the last 1 us after wake-up, 1 nF range and load | 3.5e-07 | 1.84e-06 | 1.84e-06 | ≤ 0.5 | mV | extracted core |  |
+| wake_1n | Wake-up from power-down to 1% of 0.9 V, output from 0 V, 1 nF range and load | 4.20 | 4.79 | 5.66 | ≤ 20 | us | extracted core |  |
+| settle_up | 1% settling of a 0.8 V to 1.3 V step, 500 pF range and load | 1.15 | 1.34 | 1.61 | ≤ 3 | us | extracted core |  |
+| settle_down | 1% settling of a 1.3 V to 0.8 V step, 500 pF range and load | 1.12 | 1.29 | 1.54 | ≤ 3 | us | extracted core |  |
 | input_range | Lowest input that the buffer follows within 5 mV | 0.600 | 0.600 | 0.600 | ≤ 0.8 | V | extracted core |  |
-| pd_current | Supply current in power-down at 85 C, both ranges | 0.0048 | 0.0314 / 0.0314 | 0.220 | ≤ 1 | uA | extracted core |  |
+| pd_current | Supply current in power-down at 85 C, both ranges | 0.0049 | 0.0313 / 0.0313 | 0.220 | ≤ 1 | uA | extracted core |  |
 | pd_output | Output pin current in power-down at 85 C, both ranges, line held at 0 V and at 1.3 V | 0.0020 | 0.0120 / 0.0120 | 0.0700 | ≤ 1 | uA | extracted core |  |
-| active_current | Active supply current, 1 nF range, settled at 0.9 V | 191 | 191 | 191 | ≤ 1000 | uA | extracted core | tt |
-| function_tt | Whole buffer from power-down, largest settled error against the input, both ranges, typical | 0.241 | 0.244 / 0.241 | 0.244 | ≤ 5 | mV | extracted core |  |
-| function | Whole buffer from power-down, largest settled error against the input, both ranges | 0.190 | 0.244 / 0.241 | 0.358 | ≤ 5 | mV | extracted core |  |
-| model_settling | Model against transistors, 1% settling time, worse of both step directions | 5.61 | 7.83 | 11.8 | ≤ 15 | % | model against extracted core |  |
+| active_current | Active supply current, 1 nF range, settled at 0.9 V | 226 | 226 | 226 | ≤ 1000 | uA | extracted core | tt |
+| function_tt | Whole buffer from power-down, largest settled error against the input, both ranges, typical | 0.230 | 0.232 / 0.230 | 0.232 | ≤ 5 | mV | extracted core |  |
+| function | Whole buffer from power-down, largest settled error against the input, both ranges | 0.181 | 0.232 / 0.230 | 0.340 | ≤ 5 | mV | extracted core |  |
+| model_settling | Model against transistors, 1% settling time, worse of both step directions | 5.28 | 7.53 | 7.53 | ≤ 15 | % | model against extracted core |  |
 | noise_10k | Input-referred noise at 10 kHz, from .noise | 41.7 | 46.0 | 52.3 | ≤ 60 | nV/rtHz | extracted core | stretch |
-| offset_sigma | Untrimmed input offset, sigma of 30 mismatch samples | 1.04 | 1.04 | 1.04 | ≤ 2 | mV | extracted core | tt, sigma of 30 samples, stretch |
-| out_headroom_p | Room under the PMOS class-AB stack (vdd less the source-gate voltages of MP and the floating PMOS) | 0.215 | 0.707 / 0.707 | 1.24 | ≥ 0.15 | V | extracted core | project row |
-| out_headroom_n | Room over the NMOS class-AB stack (vdd less the gate-source voltages of MN and the floating NMOS) | 0.300 | 0.576 / 0.576 | 0.872 | ≥ 0.15 | V | extracted core | project row |
-| out_gate_gap | gp above gn at the quiescent point | 0.348 | 0.728 / 0.724 | 1.13 | ≥ 0.15 | V | extracted core | project row |
-| out_quiescent_p | MP quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 44.6 | 59.4 / 122 | 142 | ≥ 30, ≤ 400 | uA | extracted core | project row |
-| out_quiescent_n | MN quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 40.1 | 54.0 / 111 | 142 | ≥ 30, ≤ 400 | uA | extracted core | project row |
+| offset_sigma | Untrimmed input offset, sigma of 30 mismatch samples | 1.56 | 1.56 | 1.56 | ≤ 2 | mV | extracted core | tt, sigma of 30 samples, stretch |
+| out_headroom_p | Room under the PMOS class-AB stack (vdd less the source-gate voltages of MP and the floating PMOS) | 0.167 | 0.650 / 0.650 | 1.17 | ≥ 0.15 | V | extracted core | project row |
+| out_headroom_n | Room over the NMOS class-AB stack (vdd less the gate-source voltages of MN and the floating NMOS) | 0.277 | 0.550 / 0.550 | 0.842 | ≥ 0.15 | V | extracted core | project row |
+| out_gate_gap | gp above gn at the quiescent point | 0.338 | 0.715 / 0.708 | 1.12 | ≥ 0.15 | V | extracted core | project row |
+| out_quiescent_p | MP quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 48.0 | 65.2 / 136 | 156 | ≥ 30, ≤ 400 | uA | extracted core | project row |
+| out_quiescent_n | MN quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 42.1 | 58.4 / 122 | 155 | ≥ 30, ≤ 400 | uA | extracted core | project row |
 | ra_value | Ra's channel resistance from a replica at vra with 1 mV across it, inside the span where the macromodel keeps the inner loop damped | 45.0 | 51.0 | 68.6 | ≥ 30, ≤ 90 | kOhm | extracted core | project row |
-| loop_break | Gain against fb and against the source agree at 0.1 Hz, where the 1 TH and 1 F break is transparent | 2.61e-05 | 2.61e-05 | 2.61e-05 | ≤ 0.1 | dB | extracted core | tt range_1n=0, project row |
-| out_quiescent_p_mismatch | MP quiescent current in each of 30 mismatch samples | 39.0 | – | 143 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
-| out_quiescent_n_mismatch | MN quiescent current in each of 30 mismatch samples | 33.5 | – | 145 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
-| pm_500p_mismatch | Phase margin, 500 pF range, in each of 30 mismatch samples | 67.0 | – | 75.0 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| pm_1n_mismatch | Phase margin, 1 nF range, in each of 30 mismatch samples | 70.3 | – | 77.2 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| range_change_active | Settled error against the input 10 us after each edge of the range pin, changed while active, 500 pF line | 0.181 | 0.231 | 0.341 | ≤ 5 | mV | extracted core | project row |
-| model_ugb_500p | Unity-gain bandwidth into 500 pF from the model, at the loop bench's 0.9 V | 1.25 | 1.53 | 1.87 | ≥ 1 | MHz | model | project row |
-| stable_500p_mismatch | Output ripple after each settle step, 500 pF, in each of 30 mismatch samples | 1.4e-06 | – | 0.000336 | ≤ 0.5 | mV | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| settle_down_reversal | Largest rise of the output above its running minimum from the falling edge to 1% settling, 500 pF range and load | 0 | 1.13 | 4.20 | ≤ 1 | mV | extracted core | project row |
+| loop_break | Gain against fb and against the source agree at 0.1 Hz, where the 1 TH and 1 F break is transparent | 2.21e-05 | 2.21e-05 | 2.21e-05 | ≤ 0.1 | dB | extracted core | tt range_1n=0, project row |
+| out_quiescent_p_mismatch | MP quiescent current in each of 30 mismatch samples | 43.3 | – | 164 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| out_quiescent_n_mismatch | MN quiescent current in each of 30 mismatch samples | 37.3 | – | 155 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| pm_500p_mismatch | Phase margin, 500 pF range, in each of 30 mismatch samples | 70.6 | – | 78.9 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| pm_1n_mismatch | Phase margin, 1 nF range, in each of 30 mismatch samples | 72.2 | – | 80.9 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| gain_margin_500p | Gain margin, 500 pF range and load: minus the loop gain where the phase first falls through -180 deg above the unity-gain frequency | 11.2 | 12.3 | 13.8 | ≥ 10 | dB | extracted core | project row |
+| gain_margin_1n | Gain margin, 1 nF range and load: minus the loop gain where the phase first falls through -180 deg above the unity-gain frequency | 14.5 | 15.5 | 16.8 | ≥ 10 | dB | extracted core | project row |
+| gain_margin_500p_mismatch | Gain margin, 500 pF range, in each of 30 mismatch samples | 10.8 | – | 12.8 | ≥ 10 | dB | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| gain_margin_1n_mismatch | Gain margin, 1 nF range, in each of 30 mismatch samples | 14.0 | – | 15.8 | ≥ 10 | dB | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| range_change_active | Settled error against the input 10 us after each edge of the range pin, changed while active, 500 pF line | 0.171 | 0.219 | 0.323 | ≤ 5 | mV | extracted core | project row |
+| model_ugb_500p | Unity-gain bandwidth into 500 pF from the model, at the loop bench's 0.9 V | 1.11 | 1.37 | 1.68 | ≥ 1 | MHz | model | project row |
+| stable_500p_mismatch | Output ripple after each settle step, 500 pF, in each of 30 mismatch samples | 1.13e-06 | – | 0.000389 | ≤ 0.5 | mV | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| settle_down_reversal | Largest rise of the output above its running minimum from the falling edge to 1% settling, 500 pF range and load | 0 | 0 | 0 | ≤ 1 | mV | extracted core | project row |
+| wake_peak_current | Peak supply current from vdd after the power-down pin falls, averaged over 20 ns, output from 0 V, both ranges and loads | 0.443 | 0.636 / 1.29 | 1.72 | ≤ 2 | mA | extracted core | project row |
 | trim_range | Offset moved by the trim from code 128 to either end code, the smaller of the two | 11.1 | 12.6 | 14.3 | ≥ 10 | mV | extracted core | project row |
 | trim_step | Largest offset step across the major carries (63 to 64, 127 to 128, 191 to 192) | 0.0551 | 0.0645 | 0.0924 | ≤ 0.15 | mV | extracted core | project row |
 | trim_step_positive | Smallest offset step across the major carries; positive, so that the trim is monotonic there | 0.0525 | 0.0628 | 0.0909 | ≥ 0.01 | mV | extracted core | project row |
 | trim_lsb | Mean offset step from code 0 to code 255, the plan's step budget | 0.0870 | 0.0991 | 0.112 | ≤ 0.1 | mV | extracted core | project row |
 | calsw_fb_ron | On-resistance from the fb pin to the input device's gate, inputs from 0.8 V to 1.3 V, the largest | 0.447 | 0.719 | 1.87 | ≤ 3 | kOhm | extracted core | project row |
 | calsw_inp_ron | On-resistance from inp to the input device's gate during a decision, inputs from 0.8 V to 1.3 V, the largest | 0.447 | 0.719 | 1.87 | ≤ 3 | kOhm | extracted core | project row |
-| fold1_load | Wiring on fold1, at most 50 fF above the 55.1 fF of the core before the trim DAC | 65.9 | 65.9 | 65.9 | ≤ 105 | fF | extracted core | tt, project row |
-| fold2_load | Wiring on fold2, at most 50 fF above the 53.0 fF of the core before the trim DAC | 63.9 | 63.9 | 63.9 | ≤ 103 | fF | extracted core | tt, project row |
-| cmp_load | Largest wiring from the comparator's nets to any node of the amplifier other than out, the rails and the control pins | 0.415 | 0.415 | 0.415 | ≤ 5 | fF | extracted core | tt, project row |
-| trimmed_offset | Offset left after the rounding search, in each of 30 mismatch samples | 0.000379 | – | 0.126 | ≤ 0.15 | mV | extracted core | 30 samples at each of 3 corners and ranges, project row |
+| fold1_load | Wiring on fold1, at most 50 fF above the 55.1 fF of the core before the trim DAC | 42.6 | 42.6 | 42.6 | ≤ 105 | fF | extracted core | tt, project row |
+| fold2_load | Wiring on fold2, at most 50 fF above the 53.0 fF of the core before the trim DAC | 41.5 | 41.5 | 41.5 | ≤ 103 | fF | extracted core | tt, project row |
+| cmp_load | Largest wiring from the comparator's nets to any node of the amplifier other than out, the rails and the control pins | 0.0028 | 0.0028 | 0.0028 | ≤ 5 | fF | extracted core | tt, project row |
+| trimmed_offset | Offset left after the rounding search, in each of 30 mismatch samples | 0.000243 | – | 0.101 | ≤ 0.15 | mV | extracted core | 30 samples at each of 3 corners and ranges, project row |
 | cal_decisions | Decisions read from cmp that differ from the closed-loop sign at a trial code leaving half a step or more, input at 0.9 V: the search from the MSB, the codes that bracket zero and their neighbours, and the end codes; misses inside half a step are printed apart | 0 | 0 | 0 | ≤ 0 |  | extracted core | project row |
 | cal_decisions_high | Decisions read from cmp against the closed-loop sign at a trial code leaving half a step or more, input at 1.3 V | 0 | – | 0 | ≤ 0 |  | extracted core | project row |
 
-Peak supply current after the power-down pin falls, 1 nF range and load, line from 0 V (wake bench, extracted core):
+Instantaneous peak of the supply current after the power-down pin falls, 1 nF range and load, line from 0 V (wake bench, extracted core); the row wake_peak_current averages it over 20 ns:
 
 | Corner | Peak (mA) |
 |---|---|
-| tt | 7.63 |
-| ss_cold | 5.55 |
-| ss_hot | 5.33 |
-| ff_cold | 9.98 |
-| ff_hot | 8.17 |
-| ss_cold_lowrc | 5.64 |
-| ff_hot_lowv | 6.54 |
-| ff_cold_highrc | 9.38 |
+| tt | 1.32 |
+| ss_cold | 0.885 |
+| ss_hot | 0.923 |
+| ff_cold | 1.76 |
+| ff_hot | 1.45 |
+| ss_cold_lowrc | 1.09 |
+| ff_hot_lowv | 1.07 |
+| ff_cold_highrc | 1.44 |
 
 Range pin changed while active, 500 pF line, input at 0.9 V: the output's largest excursion from the input after each edge, and its mean error over the last microsecond before the next (range bench, extracted core):
 
 | Corner | 0 to 1: high, low (mV) | settled (mV) | 1 to 0: high, low (mV) | settled (mV) |
 |---|---|---|---|---|
-| tt | 9.40, -9.12 | -0.228 | 5.88, -6.40 | -0.231 |
-| ss_cold | 14.1, -17.3 | -0.179 | 9.96, -7.19 | -0.181 |
-| ss_hot | 9.57, -11.0 | -0.336 | 8.08, -7.69 | -0.341 |
-| ff_cold | 9.27, -7.85 | -0.181 | 4.80, -5.79 | -0.183 |
-| ff_hot | 6.06, -5.00 | -0.213 | 5.50, -6.00 | -0.217 |
-| ss_cold_lowrc | 15.1, -17.0 | -0.179 | 9.95, -8.69 | -0.181 |
-| ff_hot_lowv | 6.36, -5.29 | -0.189 | 5.48, -6.05 | -0.192 |
-| ff_cold_highrc | 8.85, -8.07 | -0.181 | 4.90, -5.21 | -0.183 |
+| tt | 16.8, -25.2 | -0.218 | 12.5, -8.19 | -0.219 |
+| ss_cold | 23.8, -45.0 | -0.169 | 20.1, -7.06 | -0.171 |
+| ss_hot | 15.6, -30.1 | -0.320 | 17.4, -9.35 | -0.323 |
+| ff_cold | 15.7, -20.9 | -0.173 | 10.1, -7.53 | -0.174 |
+| ff_hot | 8.31, -12.9 | -0.200 | 10.3, -6.95 | -0.203 |
+| ss_cold_lowrc | 25.2, -44.9 | -0.169 | 20.1, -9.39 | -0.171 |
+| ff_hot_lowv | 8.38, -13.6 | -0.175 | 10.9, -7.20 | -0.178 |
+| ff_cold_highrc | 14.9, -21.2 | -0.173 | 10.2, -6.47 | -0.174 |
 
 The model against the transistors, 500 pF range (model bench; loop figures at 0.9 V, the model's settling from its own large-signal step, the transistors' from the settle bench's step on the extracted core):
 
 | Corner | UGB (MHz) model, transistors | PM (deg) model, transistors | Up (us) model, transistors | Down (us) model, transistors | Error (%) |
 |---|---|---|---|---|---|
-| tt | 1.53, 1.50 | 81.7, 81.4 | 1.38, 1.36 | 1.40, 1.30 | 7.83 |
-| ss_cold | 1.41, 1.39 | 81.7, 81.1 | 1.62, 1.62 | 1.64, 1.56 | 5.61 |
-| ss_hot | 1.25, 1.23 | 82.7, 82.2 | 1.67, 1.62 | 1.63, 1.48 | 9.59 |
-| ff_cold | 1.85, 1.81 | 80.5, 80.3 | 1.19, 1.09 | 1.20, 1.15 | 9.17 |
-| ff_hot | 1.56, 1.52 | 74.1, 73.8 | 1.38, 1.24 | 1.41, 1.35 | 11.8 |
-| ss_cold_lowrc | 1.87, 1.83 | 71.0, 70.7 | 1.31, 1.22 | 1.32, 1.27 | 7.90 |
-| ff_hot_lowv | 1.54, 1.50 | 69.3, 69.1 | 1.48, 1.40 | 1.52, 1.46 | 5.66 |
-| ff_cold_highrc | 1.41, 1.39 | 87.8, 87.3 | 1.49, 1.47 | 1.52, 1.41 | 8.16 |
+| tt | 1.37, 1.36 | 83.2, 82.7 | 1.35, 1.34 | 1.39, 1.29 | 7.53 |
+| ss_cold | 1.29, 1.28 | 82.8, 82.2 | 1.60, 1.61 | 1.63, 1.54 | 5.79 |
+| ss_hot | 1.11, 1.10 | 84.5, 84.0 | 1.63, 1.59 | 1.59, 1.50 | 6.30 |
+| ff_cold | 1.68, 1.66 | 81.8, 81.3 | 1.17, 1.15 | 1.19, 1.12 | 6.68 |
+| ff_hot | 1.40, 1.38 | 77.5, 76.9 | 1.34, 1.31 | 1.39, 1.30 | 6.60 |
+| ss_cold_lowrc | 1.66, 1.64 | 75.8, 75.2 | 1.26, 1.26 | 1.29, 1.23 | 5.28 |
+| ff_hot_lowv | 1.39, 1.37 | 73.7, 73.1 | 1.43, 1.43 | 1.48, 1.39 | 6.39 |
+| ff_cold_highrc | 1.32, 1.30 | 87.0, 86.5 | 1.48, 1.47 | 1.51, 1.41 | 6.76 |
 <!-- characteristics: end -->
 
 ## Typical curves
@@ -178,11 +183,11 @@ Untrimmed input offset over 30 mismatch samples at tt:
 
 ## Power-down and wake-up
 
-With pd high, the bias switches off every mirror, the core clamps v1, d, gp and gn so that neither output device conducts, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and the output slews from wherever the line was left. The wake bench starts the line at 0 V, which is the longest slew that you can meet. The supply current peaks at 5.3 mA to 10.0 mA over the corners while the output charges the line, as the table in the characteristics section shows, and it falls back to the active current once the output has settled.
+With pd high, the bias switches off every mirror, the core clamps v1 to vdd, d to vss and gp and gn so that neither output device conducts, stage 2's driver is cut at its source, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and stage 2, driven hard from v1, holds the output devices' gates so that the line is not charged; stage 1 then slews v1 down through Cm, and the output climbs from wherever the line was left at the slew rate that Cm sets, without turning back. The wake bench starts the line at 0 V, the longest slew that you can meet: the output starts to climb 2.2 us to 3.3 us after pd falls and, in the 1 nF range, is within 1% of 0.9 V after 4.2 us to 5.7 us. The supply current, averaged over 20 ns, peaks at 0.44 mA to 1.72 mA over the corners and both ranges (row wake_peak_current, at most 2 mA), against 5.3 mA to 10.0 mA before the v1 clamp was moved to vdd (doc/notes/wake-current.md), and falls back to the active current once the output has settled. Before the climb, the output moves by under 1 mV.
 
 ## Changing range while active
 
-The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by up to 17 mV (at the slow, cold corners) and is back at its settled error well before the next edge, 10 us later, which the project row range_change_active holds under 5 mV. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps only 54.9 deg to 59.2 deg of margin over the locked corners (the load sweep), and no row of the specification covers it.
+The range pin switches fingers at their sources and gates, and the range bench toggles it while the buffer holds 0.9 V on a 500 pF line. The output is disturbed by up to 45 mV (at the slow, cold corners, falling as the fingers switch on) and is back at its settled error well before the next edge, 10 us later, which the project row range_change_active holds under 5 mV. The table in the characteristics section gives the excursions at every corner. Change range between frames where you can, and change the line with it: the 500 pF range into 1 nF keeps only 54.9 deg to 59.2 deg of margin over the locked corners (the load sweep), and no row of the specification covers it.
 
 ## Offset trim
 
@@ -193,11 +198,11 @@ The trim moves the input offset with an 8-bit current DAC in stage 1. Each of it
 | Range from code 128 to either end code | at least 10 mV | 11.08 mV | ss_cold |
 | Largest step across the major carries | at most 0.15 mV | 0.092 mV | ff_hot |
 | Mean step, code 0 to code 255 | at most 0.1 mV (plan) | 0.112 mV, open | ff_hot |
-| Offset left by the rounding search, 30 samples at tt, ss_hot and ff_cold | at most 0.15 mV | 0.126 mV | ss_hot |
+| Offset left by the rounding search, 30 samples at tt, ss_hot and ff_cold | at most 0.15 mV | 0.101 mV | tt |
 | Decisions against the closed-loop sign, half a step or more | none wrong | none wrong | every corner, and inp at 1.3 V at ss_cold |
 | Calibration switch on-resistance, inputs 0.8 V to 1.3 V | at most 3 kOhm | 1.87 kOhm | ss_cold |
 
-These figures come from the sign-off run of the commit that adds this section, on the extracted core with the bias as schematic. In 72 of the 90 trimmed samples the offset left is under 0.05 mV. The mean step follows absolute temperature, because gm1 in weak inversion is the bias current over n kT/q while the DAC's current follows the bias current, so the plan's 0.1 mV budget is missed at the hot corners while the range holds 10 mV in the cold (doc/notes/trim-dac.md). The eight decisions of a calibration take 48.8 us with these timings, and the line moves by up to 370 mV during the first decisions of a part, because the open loop integrates the whole offset. The input noise at 10 kHz rises away from code 128, to 55 nV/rtHz at codes 88 and 168 and 74 nV/rtHz at the end codes (ss_hot, a hand run of the noise deck), because more of the DAC's correlated reference noise then reaches one folding node. `make trim-sweep` records all 256 codes at tt, ff_cold and ss_hot with their DNL and INL in doc/trim-sweep.md.
+These figures come from the sign-off run named in the characteristics section, on the extracted core with the bias as schematic. In 78 of the 90 trimmed samples the offset left is under 0.05 mV. The mean step follows absolute temperature, because gm1 in weak inversion is the bias current over n kT/q while the DAC's current follows the bias current, so the plan's 0.1 mV budget is missed at the hot corners while the range holds 10 mV in the cold (doc/notes/trim-dac.md). The eight decisions of a calibration take 48.8 us with these timings, and the line moves by up to 370 mV during the first decisions of a part, because the open loop integrates the whole offset. The input noise at 10 kHz rises away from code 128, to 55 nV/rtHz at codes 88 and 168 and 74 nV/rtHz at the end codes (ss_hot, a hand run of the noise deck), because more of the DAC's correlated reference noise then reaches one folding node. `make trim-sweep` records all 256 codes at tt, ff_cold and ss_hot with their DNL and INL in doc/trim-sweep.md.
 
 ![Trim DAC DNL and INL](plots/trim_sweep.png)
 
@@ -209,7 +214,7 @@ The model bench (`model` in signoff/osalume.toml) prints the model's loop gain, 
 
 ![Model against transistors](plots/model.png)
 
-The model's bandwidth agrees with the loop bench's within 0.5% and its phase margin within 1 deg at every corner. Earlier cores showed a staircase during the falling step, because gn lost its damping while the floating NMOS was off and FF1 stepped back on as slewing ended. Ra and Ca are now split between gp and gn, and a keeper holds d up while stage 1 slews (doc/notes/class-ab-ringing.md). The extracted core still ends the falling step with an undershoot that rings back near 4 MHz at most corners, which the row settle_down_reversal keeps open. Halving the drawn wiring on copies of the extracted netlists brings it under 0.1 mV at every corner, so it belongs to the one-row drawing's long tracks rather than to the circuit.
+The model's bandwidth agrees with the loop bench's within 0.5% and its phase margin within 1 deg at every corner. Earlier cores showed a staircase during the falling step, because gn lost its damping while the floating NMOS was off and FF1 stepped back on as slewing ended. Ra and Ca are now split between gp and gn, and a keeper holds d up while stage 1 slews (doc/notes/class-ab-ringing.md). The first drawn core then still ended the falling step with an undershoot that rang back near 4 MHz, from its long tracks; on the compact floorplan, with stage 3 at 26 uA, the falling step comes into the band without turning back at every corner (settle_down_reversal 0 mV), and the gain margin is at least 11.2 dB (doc/notes/compact-floorplan.md). The bias lines pb and pc are nodes of the model of their own, because left to the bias block they couple the folding nodes (doc/notes/model.md).
 
 The model also serves the load sweep from 100 pF to 2 nF in both ranges at the five locked corners (`make load-sweep`), which is too long for CI. Its record, doc/load-sweep.md, holds the model's figures at eight loads and the loop and settle benches on the extracted core at 200 pF, 1 nF and 2 nF. Every row with a limit is met at its own range and load. In the 500 pF range the transistors' phase margin falls to 54.9 deg to 59.2 deg into 1 nF and to 32 deg to 36 deg into 2 nF, so set the range pin to match the line. The model's bandwidth and margin follow the transistors within 1.1% and 0.8 deg at every spot check, but its settling time runs 15% to 50% longer than theirs in 17 of the 60 spot-check steps, all at loads heavier than the range's own, where the margin is low.
 
@@ -217,7 +222,7 @@ The model also serves the load sweep from 100 pF to 2 nF in both ranges at the f
 
 ## Layout
 
-The drawn core measures 1239.6 um by 89.9 um (111,440 um²). The comparator and its capacitors sit at the left end, then the trim DAC, then stage 1 in a p-tap guard ring under its folding sources with the calibration switches beside the input pair, then the later stages and the output devices, and the MIM arrays for Cm and Ca stand apart on the right. The bias stays a schematic. `signoff run signoff/osalume_core.toml` checks DRC in KLayout and Magic, LVS by Magic and Netgen, and the bandwidth row on the extraction at three corners.
+The drawn core measures 310.6 um by 187.6 um (58,280 um², outline 1.66 to 1, figures of `signoff run signoff/osalume_core.toml` on the layout of commit 0d8bbe1). It is a floorplan of four groups stacked from the bottom, each with a row of NMOS under its own met3 channel and a row of PMOS over it: the comparator with its three capacitors; stage 1 in a p-tap guard ring under its folding sources, with the calibration switches and the DAC's upper units; the signal path (stages 2 and 3, FF1, FF2, the output devices with their class-AB stacks, Ra); and the DAC's reference, lower units and steering. A spine of met2 lines at the right joins the groups, and the MIM arrays for Cm and Ca stand beyond it over clear substrate, Ca's channel level with the signal path's tracks. The bias stays a schematic. `signoff run signoff/osalume_core.toml` checks DRC in KLayout and Magic, LVS by Magic and Netgen, the area against its 60,000 um² goal, the outline and the bandwidth row on the extraction at three corners.
 
 ![Core layout](osalume_core_layout.png)
 
@@ -230,4 +235,4 @@ The drawn core measures 1239.6 um by 89.9 um (111,440 um²). The comparator and 
 - Loads other than 500 pF and 1 nF are covered only by the model's load sweep and its transistor spot checks, at the five locked corners and not at the three crossings.
 - Changing range while the input steps, and a range pin that is not at a rail, were not simulated.
 - The trim logic is not built, so no calibration has been run with it. The calibration bench drives decide and azero itself, without mismatch.
-- The slope-reversal row of the falling step (settle_down_reversal) is met on the schematic but not on the extracted core, where the step ends in an undershoot that rings back near 4 MHz at six of the eight corners (4.2 mV at ff_cold). Three attempts are recorded in doc/notes/class-ab-ringing.md, and the row stays open until the core is redrawn.
+- The output's excursion while the range pin changes is printed by the range bench but bounded by no row; only its settled error 10 us later is.

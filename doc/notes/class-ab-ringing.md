@@ -87,3 +87,7 @@ These what-if runs were made on copies of the bench netlists while the cause was
 | Ra's four channels shortened to 1.33 um | 3.7 mV (ff_cold) | Phase margin down by 6 deg to 10 deg, and reversal_mv rose at ff_hot_lowv and ss_cold_lowrc |
 | The floating pair and its stack twins twice as wide | 5.0 mV (ff_cold) | Gain margin unchanged, phase margin down by 2 deg |
 | FF1's signal device three quarters as wide | 3.4 mV (ff_cold) | Met the row at five corners of eight |
+
+## Met on the compact floorplan
+
+The core was redrawn as a floorplan of four groups with short tracks, and stage 3 now runs near 26 uA with stage 2's load twice as wide (doc/notes/compact-floorplan.md). In `signoff run signoff/osalume.toml` on the circuit, layout, model and benches of commit 0d8bbe1, reversal_mv is 0 at every corner on the extracted core, the gain margin of the 500 pF range is at least 11.2 dB (ff_cold), and model_settling is at most 7.5%, so the row is met and left the pending list. FF1's signal device keeps its size.

@@ -8,11 +8,11 @@ The first drawn core stood in one NMOS row and one PMOS row, 1239.6 um by 89.9 u
 
 layout/osalume_core.py now draws four groups stacked from the bottom: the comparator; stage 1 with the DAC's upper units and the calibration switches; the signal path (stages 2 and 3, FF1, FF2, the output stage and its class-AB control, Ra); and the DAC's reference, lower units and steering. Each group has a row of NMOS under its own met3 channel and a row of PMOS over it, so that most nets stay inside one group on a short track. A spine of met2 lines at the right of the groups carries the nets that join groups, with vss and vdd between the DAC's and stage 1's nets on one side and out, v1, d, gp, gn and Ra's middle nodes on the other. The MIM arrays stand right of the spine over clear substrate: Cm on its own channel at the bottom, then the 1 nF range's Ca under and the 500 pF range's Ca over one shared channel that is level with the signal group's highest tracks, so that gp, gn and Ra's middle nodes run straight from the devices to the plates. The matching of the one-row drawing is kept: the input pair common-centroid with dummies inside its p-tap ring, the folding sources and the cascode mirror interdigitated, the DAC's units interdigitated, and each stack device beside its output twin.
 
-The core measures 310.6 um by 187.6 um, 58,280 um², against the goal of 60,000 um², with an outline of 1.66 to 1 (`signoff run signoff/osalume_core.toml`, figures osalume_core.area_um2 and outline_ratio, at the commit that adds this note). DRC in both decks and LVS are clean.
+The core measures 310.6 um by 187.6 um, 58,280 um², against the goal of 60,000 um², with an outline of 1.66 to 1 (`signoff run signoff/osalume_core.toml` on the layout of commit 0d8bbe1, figures osalume_core.area_um2 and outline_ratio). DRC in both decks and LVS are clean.
 
 ## Wiring, one row against the floorplan
 
-`python3 scripts/net_caps.py --compare BEFORE AFTER` on two capacitance-only extractions: the one-row drawing, extracted by `signoff extract signoff/osalume_core.toml` in a checkout of commit 47073c5, and the floorplan, extracted by `signoff run signoff/osalume_core.toml` at the commit that adds this note. Wiring is every extracted capacitance on the net except that between the two plates of a MIM array; x3_m and x3_mn are Ra's middle nodes in the 500 pF range, x3_m2 and x3_mn2 the 1 nF range's, and xk_in1 is the comparator's sensed node behind its series capacitor.
+`python3 scripts/net_caps.py --compare BEFORE AFTER` on two capacitance-only extractions: the one-row drawing, extracted by `signoff extract signoff/osalume_core.toml` in a checkout of commit 47073c5, and the floorplan, extracted by `signoff run signoff/osalume_core.toml` on the layout of commit 0d8bbe1. Wiring is every extracted capacitance on the net except that between the two plates of a MIM array; x3_m and x3_mn are Ra's middle nodes in the 500 pF range, x3_m2 and x3_mn2 the 1 nF range's, and xk_in1 is the comparator's sensed node behind its series capacitor.
 
 | Net | One row: wiring (fF) | to the rails | Floorplan: wiring (fF) | to the rails | Change |
 |---|---|---|---|---|---|
@@ -59,6 +59,23 @@ Runs that were not kept:
 | Ca's units moved onto gp's side of the block | 7.8 dB, worse |
 | FF1's signal device 1.5 times as wide | -0.07 dB |
 | Cm 10% larger | +0.5 dB, but the bandwidth at ss_hot fell by 10% |
+
+## Sign-off figures
+
+`signoff run signoff/osalume.toml` on the circuit, layout, model and benches of commit 0d8bbe1 (extracted core, bias as schematic) gave these gain margins, and settle_down_reversal read 0 mV at every corner:
+
+| Corner | Gain margin, 500 pF (dB) | Gain margin, 1 nF (dB) |
+|---|---|---|
+| tt | 12.30 | 15.48 |
+| ss_cold | 13.78 | 16.82 |
+| ss_hot | 13.27 | 16.36 |
+| ff_cold | 11.23 | 14.52 |
+| ff_hot | 12.71 | 15.63 |
+| ss_cold_lowrc | 12.03 | 15.33 |
+| ff_hot_lowv | 13.06 | 15.96 |
+| ff_cold_highrc | 12.71 | 15.87 |
+
+Over 30 mismatch samples the least was 10.83 dB at ff_cold and 11.52 dB at ss_cold_lowrc in the 500 pF range, 14.05 dB and 14.81 dB in the 1 nF range. The phase margin's least is 73.1 deg (ff_hot_lowv, 500 pF) and 70.6 deg over the samples there, the bandwidth's least 1.10 MHz (ss_hot, 500 pF), and model_settling is at most 7.5%. The faster stage 3 and FF1's larger sink cost 35 uA of active current (226 uA at tt in the 1 nF range against 191 uA). The range pin's excursion while active grew with the range fingers of stage 3 and FF1's sink, to 45 mV at ss_cold against 17 mV, and is back within 0.32 mV 10 us later (range_change_active).
 
 ## A MIM plate on a rail
 

@@ -37,6 +37,6 @@ Cm was raised from 5.8 pF to 7.2 pF (four 30 um units instead of 27 um), which b
 
 ## Area
 
-The core measures 310.6 um by 187.6 um, 58,280 um² (figure osalume_core.area_um2 of `signoff run signoff/osalume_core.toml` at the commit that adds the floorplan's wake-up clamp), with an outline of 1.66 to 1. The one-row drawing measured 1239.6 um by 89.9 um (111,440 um²), and the core before the trim 516.7 um by 84.3 um (43,555 um²).
+The core measures 310.6 um by 187.6 um, 58,280 um² (figure osalume_core.area_um2 of `signoff run signoff/osalume_core.toml` on the layout of commit 0d8bbe1), with an outline of 1.66 to 1. The one-row drawing measured 1239.6 um by 89.9 um (111,440 um²), and the core before the trim 516.7 um by 84.3 um (43,555 um²).
 
 ![Core layout](../osalume_core_layout.png)
