@@ -1,7 +1,6 @@
 # Tests for the core outline bench
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import outline  # noqa: E402
+from test_measure import figures_from  # noqa: E402
 
-FIGURE_LINE = re.compile(r"[a-z_]+ = [-+0-9.eE]+")
 
 
 def write_gds(path, top="osalume_core", width=30.0, height=10.0, empty=False):
@@ -40,13 +39,6 @@ def run_cli(*arguments):
     return result
 
 
-def figures_from(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        assert FIGURE_LINE.fullmatch(line), line
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 @pytest.mark.parametrize("width, height", [(30.0, 10.0), (12.5, 50.0)])
