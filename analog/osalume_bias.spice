@@ -4,7 +4,9 @@
 
 * power-down buffers; standard-threshold PMOS, because an lvt one this short leaks
 * 0.4 uA at ff, 85 C while pd holds it off
-xi1 en pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pd may come from a 1.62 V logic supply while vdd is 1.98 V, so xi1 is 0.5 um long:
+* at 0.15 um it passes 3.5 uA at ff, 85 C with its gate 0.36 V under vdd, at 0.5 um 0.1 nA
+xi1 en pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2 en pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi3 pdbuf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi4 pdbuf en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

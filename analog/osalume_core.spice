@@ -25,7 +25,9 @@ xs vdd vss fb inp fbg decide osalume_calsw
 xk vdd vss out azero decide en cmp osalume_cmp
 
 * range decode, 1 nF fingers only while active
-xnd1 r_enb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xnd1 is 0.5 um long, so that a range pin 0.36 V under vdd leaves it off (0.1 nA at
+* ff, 85 C against 3.5 uA at 0.15 um)
+xnd1 r_enb range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd2 r_enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd3 r_enb range nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd4 nd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

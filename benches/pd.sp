@@ -5,11 +5,25 @@
 .include $ROOT/analog/osalume.spice
 .include $ROOT/benches/supply.inc
 
+* control pins from the logic's supply, at vdd unless a row sets it
+.param logic_supply = {vdd}
+.param code = 128
+
 * controls: down throughout
-vpd pdsrc 0 {vdd}
+vpd pdsrc 0 {logic_supply}
 rpd pdsrc pd 1k
-vrange rangesrc 0 {range_1n*vdd}
+vrange rangesrc 0 {range_1n*logic_supply}
 rrange rangesrc range 1k
+
+* trim code, one bit a pin
+vt7 trim7 0 {logic_supply*(floor(code/128)-2*floor(code/256))}
+vt6 trim6 0 {logic_supply*(floor(code/64)-2*floor(code/128))}
+vt5 trim5 0 {logic_supply*(floor(code/32)-2*floor(code/64))}
+vt4 trim4 0 {logic_supply*(floor(code/16)-2*floor(code/32))}
+vt3 trim3 0 {logic_supply*(floor(code/8)-2*floor(code/16))}
+vt2 trim2 0 {logic_supply*(floor(code/4)-2*floor(code/8))}
+vt1 trim1 0 {logic_supply*(floor(code/2)-2*floor(code/4))}
+vt0 trim0 0 {logic_supply*(code-2*floor(code/2))}
 
 * input at 0.9 V
 vin insrc 0 0.9
@@ -18,8 +32,8 @@ rin insrc inp 1k
 * line held at 0 V, then at 1.3 V from 10 us
 vline out 0 pwl(0 0 10u 0 10.1u 1.3)
 
-* trim at code 128, decide and azero low
-xdut vdd 0 inp out out ibias pd range vdd 0 0 0 0 0 0 0 0 0 cmp osalume
+* decide and azero low
+xdut vdd 0 inp out out ibias pd range trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 0 cmp osalume
 
 .control
 set num_threads=1
