@@ -6,7 +6,7 @@ MAIN_BENCHES := loop settle wake pd inrange noise oppoint buffer
 PYTHON ?= python3
 GDS := build/gds/osalume_core.gds
 
-.PHONY: main test setup gds unit signoff signoff-core offset-record noise-breakdown sizing load-sweep trim-sweep datasheet clean
+.PHONY: main test setup gds unit signoff signoff-core offset-record offset-breakdown noise-breakdown sizing load-sweep trim-sweep datasheet clean
 
 # main benches at the typical corner, on the extracted core, one table
 main: setup gds
@@ -37,6 +37,14 @@ offset-record: setup gds
 	for corner in tt ss_hot ff_hot_lowv; do \
 		signoff sim $(CONFIG) offset --corner $$corner --samples 100 | grep -v '^row'; \
 	done
+
+# offset sigma at tt device by device, each threshold moved by its own sigma, on the
+# extracted core and on the schematic
+offset-breakdown: setup gds
+	signoff sim $(CONFIG) offset --corner tt --samples 0 --out build/offset_breakdown/extracted | grep -v '^row'
+	$(PYTHON) scripts/offset_breakdown.py build/offset_breakdown/extracted/spec/offset/tt build/offset_breakdown/extracted/moved
+	signoff sim $(CONFIG) offset --corner tt --samples 0 --schematic --out build/offset_breakdown/schematic | grep -v '^row'
+	$(PYTHON) scripts/offset_breakdown.py build/offset_breakdown/schematic/spec/offset/tt build/offset_breakdown/schematic/moved
 
 # noise at 10 kHz device by device, on the schematic at ss_hot
 noise-breakdown: setup

@@ -45,7 +45,7 @@ Each figure is the worst over the five locked corners and three crossings (ss, 1
 | Calibration switch on-resistance | at most 3 kOhm | 1.87 kOhm | – | ss_cold |
 | Model against transistors, 1% settling | within 15% | – | 7.5%, against the extracted core | tt |
 
-The offset sigma of 30 samples moves with the draw. 100 samples (`make offset-record`) gave 1.63 mV at tt, 1.67 mV at ss_hot and 1.58 mV at ff, 1.62 V, 85 C on the core before the trim; the record was not run again. One figure stays open on signoff/pending with three recorded attempts: the mean trim step (doc/notes/trim-dac.md). The drawn core is a floorplan of four groups with the MIM arrays beside them, 310.6 um by 187.6 um (58,280 um² against a goal of 60,000 um², outline 1.66 to 1, `signoff run signoff/osalume_core.toml` on the layout of commit 0d8bbe1), where the first drawing in two rows measured 1239.6 um by 89.9 um; doc/notes/compact-floorplan.md compares their wiring net by net. Its own configuration signs off DRC, LVS, extraction, the area goal, the outline and the bandwidth row at three corners.
+The offset sigma of 30 samples moves with the draw. 100 samples (`make offset-record`) give 1.46 mV at tt, 1.49 mV at ss_hot and 1.41 mV at ff, 1.62 V, 85 C on the extracted compact core with the trim, and the device-by-device breakdown (`make offset-breakdown`) puts the sigma without sampling error at 1.60 mV at tt. One figure stays open on signoff/pending with three recorded attempts: the mean trim step (doc/notes/trim-dac.md). The drawn core is a floorplan of four groups with the MIM arrays beside them, 310.6 um by 187.6 um (58,280 um² against a goal of 60,000 um², outline 1.66 to 1, `signoff run signoff/osalume_core.toml` on the layout of commit 0d8bbe1), where the first drawing in two rows measured 1239.6 um by 89.9 um; doc/notes/compact-floorplan.md compares their wiring net by net. Its own configuration signs off DRC, LVS, extraction, the area goal, the outline and the bandwidth row at three corners.
 
 ![Core layout](doc/osalume_core_layout.png)
 
@@ -63,6 +63,7 @@ You need ngspice, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit unde
 | Command | What it does |
 |---|---|
 | `make offset-record` | offset with 100 mismatch samples at tt, ss_hot and ff, 1.62 V, 85 C |
+| `make offset-breakdown` | offset sigma at tt device by device, each threshold moved by its own sigma, on the extracted core and on the schematic |
 | `make noise-breakdown` | input noise at 10 kHz device by device, on the schematic at ss_hot |
 | `make load-sweep` | the model's bandwidth, margin and settling from 100 pF to 2 nF in both ranges at the five locked corners, with transistor spot checks at three loads, recorded in doc/load-sweep.md |
 | `make trim-sweep` | the trim DAC's offset at all 256 codes at tt, ff_cold and ss_hot on the extracted core, with DNL and INL, recorded in doc/trim-sweep.md |

@@ -49,6 +49,26 @@ The noise at codes other than 128 comes from `build/endnoise`, a copy of the noi
 
 Layout could not go further, because each 4/4 um unit carries about 4.7 fF of its own bar and drop wiring, and at code 128 the 28 units of bits 6 to 0 all hang on fold2. The fix was in the circuit. Each bus now reaches its folding node through a cascode on pc, so the folding node sees only the cascode's drain, and the bus's wiring is divided by the cascode's gain. With the bus about 90 mV above its folding node at ss_cold, the cascode stays saturated at code 128, and at the end codes the units keep 150 mV across them. A 3 um long cascode left the units too little and cut the range at ss_cold to 9.5 mV. With the cascodes the folding nodes carried 53.8 fF and 49.6 fF, and the phase margin at ss_cold_lowrc was 65.9 deg for 500 pF and 69.1 deg for 1 nF, with a least of 58.8 deg and 63.1 deg over 30 mismatch samples. The comparator, the grouped tracks and the class-AB repair that followed leave the folding nodes at 65.9 fF and 63.9 fF, and the sign-off run's least phase margin at 69.1 deg (500 pF) and 72.1 deg (1 nF), with 67.0 deg and 70.3 deg over 30 mismatch samples.
 
+## Carries under mismatch
+
+The rounding search keeps a part within 0.15 mV only where a carry's step is at most 0.3 mV, and the step must stay positive for the search to be monotonic there (design review, fourth round, V11). The rows trim_carry_mismatch and trim_carry_mismatch_positive take the three major carries in each of 30 mismatch samples at ff_hot, where the mean step is largest. Both rows are missed. These figures are from `signoff sim signoff/osalume.toml trim --corner ff_hot --samples 30` on the extracted core with the bias as schematic.
+
+| Carry | Without mismatch (mV) | Least of 30 (mV) | Largest of 30 (mV) | Sigma (mV) |
+|---|---|---|---|---|
+| 63 to 64 | 0.092 | -0.109 | 0.401 | 0.119 |
+| 127 to 128 | 0.091 | -0.333 | 0.437 | 0.206 |
+| 191 to 192 | 0.092 | -0.109 | 0.401 | 0.120 |
+
+21 of the 30 samples miss, 8 with a carry over 0.3 mV and 14 with one under 0.01 mV (one sample has both). The worst are sample 11 (0.437 mV at 127 to 128) and sample 5 (-0.333 mV at 127 to 128). The same bench at ss_hot, run by hand and not a row, gives -0.324 mV (sample 5) to 0.397 mV (sample 7), with 23 of 30 samples outside.
+
+The rounding search still meets trimmed_offset in these draws, because a wrong carry hurts only the parts whose untrimmed offset lands on it. From `signoff sim signoff/osalume.toml trimsearch --samples 30` on the extracted core, the largest offset left is 0.101 mV at tt (sample 11), 0.070 mV at ff_hot (sample 14) and 0.112 mV at ss_cold (sample 15), against 0.15 mV. The row now runs at ff_hot and ss_cold, where the mean step is largest and smallest (design review, fourth round, V6), in place of ss_hot and ff_cold.
+
+The cause is the units' threshold mismatch in weak inversion, where a threshold error ΔVt moves a unit's current by ΔVt/(n·kT/q). The kit draws a 4/4 um pfet_01v8 unit's threshold with a sigma of 1.46 mV (5.86 mV·um over the square root of its area), about 3.6% of its 50 nA when hot. At 127 to 128 the eight units of bit 7 replace the seven of bits 6 to 4 and the lower half, so the branch current's error is about sqrt(15) × 1.8 nA = 7 nA, twice that between the folding nodes, and 0.2 to 0.25 mV over gm1. Every sample can pass only if that sigma is about one third of the 3.1 nA LSB, seven times less. Mismatch falls with the square root of area, so binary units would need about 49 times their area (some 13,000 um2 for the upper half and its diodes). Strong inversion matches better for the same area but needs more drain voltage than the 0.15 V to 0.2 V that the folding nodes and the cascodes leave the units at ss_cold.
+
+Larger upper units were tried on the schematic (`signoff sim signoff/osalume.toml trim --schematic --corner ff_hot --samples 30`). With 7/7 um upper units and diodes, three times the area, the sigma of the 127 to 128 step fell from 0.177 mV to 0.104 mV, as the square root of the area predicts. The step without mismatch fell from 0.089 mV to 0.034 mV, because the upper and lower halves no longer share one unit geometry, which moves their current ratio in these models. 19 of 30 samples still missed (20 with 4/4 um units). The change was not kept. It misses the rows, and its 17 larger devices would lengthen the input group's row by about 50 um, past the area goal.
+
+The rows need a segmented DAC. If the upper four bits drive a thermometer of 15 equal units of 16 LSB, a major carry swaps one unit for the lower half instead of fifteen units for fifteen. The error is then about one unit's, and by the same estimate units of about four times today's area (σ near 0.9 nA) would keep the carries inside the rows. That needs a decoder and 15 steering pairs in place of 4, which belongs to the code inverters and steering switches, so it is left open.
+
 ## The step budget
 
 The plan asks for a step of at most 0.1 mV at every corner and a range of at least ±10 mV. The DAC's current follows the bias current, while gm1 in weak inversion is that current over n·kT/q, so the step grows with absolute temperature. The measured mean step runs from 0.087 mV (ss_cold) to 0.112 mV (ff_hot), a ratio of 1.29. A range of 10 mV at the smallest step needs 0.078 mV at ss_cold, and 1.29 times that is 0.101 mV at ff_hot. Both budgets can therefore be met together only with no margin at all, which scaling the DAC cannot give. The rows that the specification's trimmed offset rests on, trim_step (every step under 0.15 mV) and trimmed_offset, are met. The mean step stays open as trim_lsb on the pending list, with these three attempts, each a narrower reference mirror (all else as in the commit that adds this note), from `signoff sim signoff/osalume.toml trim --schematic --corner ss_cold,ff_hot,ss_hot`.
@@ -60,4 +80,19 @@ The plan asks for a step of at most 0.1 mV at every corner and a range of at lea
 | 7.36 um | 0.92 | 9.68 mV | 0.101 mV | 0.096 mV |
 | 7.2 um | 0.9 | 9.47 mV | 0.099 mV | 0.094 mV |
 
-No width meets both budgets, as the ratio predicts. A reference that falls with temperature in proportion to 1/T would remove the spread, and that is left for the next step.
+No width meets both budgets, as the ratio predicts. A reference that falls with temperature in proportion to 1/T would remove the spread.
+
+The fourth attempt was such a reference. A pair of input devices (nfet_01v8_lvt, 8/2 um each, on a 2 uA tail from nb, so at the input pair's current density) took the place of xq. Its gates were driven apart by 0.5 uA from the pr mirror through a res_high_po resistor of 0.35 um by 55 um, and the difference of its drain currents, taken through PMOS mirrors and an NMOS mirror, fed the nr diodes. That difference is gm1 times the resistor's voltage, so the step became that voltage times a fixed ratio. These figures are from `signoff sim signoff/osalume.toml trim --schematic` at every corner, on the schematic with the replica in place.
+
+| Corner | Range (mV) | Mean step (mV) |
+|---|---|---|
+| tt | 12.38 | 0.097 |
+| ss_cold | 11.85 | 0.093 |
+| ss_hot | 13.70 | 0.108 |
+| ff_cold | 11.13 | 0.087 |
+| ff_hot | 12.23 | 0.096 |
+| ss_cold_lowrc | 9.06 | 0.071 |
+| ff_hot_lowv | 11.57 | 0.091 |
+| ff_cold_highrc | 14.49 | 0.114 |
+
+The temperature spread is gone (0.093 mV at ss_cold against 0.096 mV at ff_hot), but the step now follows the poly resistor, whose sheet resistance moves by +14% and -15% at the high and low corners while the bias current comes fixed from outside. The spread over the corners is 1.60 to 1 against the 1.27 to 1 that the two budgets leave (a step of at most 0.1 mV, and at least 0.078 mV for a range of 10 mV). A longer or shorter resistor only scales the whole table. The replica was therefore not kept, and the DAC is as before. A voltage drop made from the bias current can't meet both budgets, because every poly resistor of the kit moves by about 14% over its corners. The step needs a voltage that is flat over process and temperature (a bandgap-derived current, or a bias current that is itself a voltage over the same poly resistor), or a ninth bit, and trim_lsb stays open.
