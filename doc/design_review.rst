@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. A fourth review, of the drawn trim, added V1 to V13, of which V1 to V3 and V13's layout part are answered here; the compact floorplan that answers them added C1 to C3. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7, T1 to T12, V1 to V3, V13 and C1 to C3 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. A fourth review, of the drawn trim, added V1 to V13. V1 to V3 and V13's layout part are answered by the compact floorplan, which added C1 to C3, and V4 and V6 to V11 by the trim's next step, with V4's filters and V11's carries still open; V5 and V12 come with the trim logic. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7, T1 to T12, V1 to V13 and C1 to C3 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,43 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - minor
      - No fix: it is back within 0.32 mV 10 us later, and the datasheet advises changing range between frames. No row bounds the excursion itself.
      - range_change_active; the range bench's excursions in the datasheet.
+   * - V4
+     - A calibration may leave any code, but noise_10k is taken at code 128. At the end codes the DAC's reference chain reaches one folding node, and the input noise at 10 kHz is 74.4 nV/rtHz at ss_hot against 60 nV/rtHz.
+     - major
+     - Open. A first cut of pseudo-resistor filters on the unit gates, with a timed bypass after power-down, met the row on the extracted core (55.7 nV/rtHz) but drew the core to 62,018 um² against the 60,000 um² goal and left the held gates open to 3 fF to 5 fF of wiring from the wake timer and fbg, so it was not kept (note on the trim DAC, gate filters).
+     - noise_10k_end_codes at codes 0 and 255, every corner, on the pending list with its figure; noise_10k at code 128 (52.3 nV/rtHz).
+   * - V6
+     - trimmed_offset ran at tt, ss_hot and ff_cold, but the measured mean step is largest at ff_hot and smallest at ss_cold.
+     - minor
+     - trimmed_offset now runs at tt, ff_hot and ss_cold: at most 0.071 mV (ff_hot) over the 90 samples of the sign-off run of commit d461f8a.
+     - trimmed_offset.
+   * - V7
+     - The offset sigma at tt fell from 1.63 mV (core before the trim) to 1.18 mV and 1.39 mV in review runs, with nothing to explain it.
+     - minor
+     - ``make offset-breakdown`` moves each device's threshold by its own sigma: the input pair (0.79 mV each) and the folding sources (0.78 mV and 0.76 mV) dominate, and the sum is 1.60 mV on the extracted core against 1.46 mV from the new 100-sample record at tt. The circuit's sigma did not fall; a 100-sample sigma has about 7% standard error, and each netlist draws its own samples (note on the offset).
+     - ``make offset-breakdown`` and ``make offset-record``, recorded; offset_sigma (stretch, 1.45 mV over 30 samples).
+   * - V8
+     - The trim step follows absolute temperature, so a 0.1 mV step and a 10 mV range cannot both be met by scaling the DAC.
+     - minor
+     - Open after a fourth attempt: a reference that follows gm1 (a replica of the input device driven through a poly resistor) removed the temperature spread, but the step then follows the resistor, 1.60 to 1 over the corners against the 1.27 to 1 that both budgets leave. It was not kept (note on the trim DAC, the step budget).
+     - trim_lsb, on the pending list with its four records (0.112 mV at ff_hot).
+   * - V9
+     - In power-down the DAC's gates go to vdd; behind a filter they would take milliseconds to return, and a calibration right after a wake would decide with the units off.
+     - blocker
+     - Without filters the unit gates are diodes and return with the reference: 20 us after pd falls the offset at codes 0 and 255 is within 0.028 mV of its operating point at every corner in both ranges. The first cut of the filters had a bypass closed in power-down and for 11.6 us to 14.2 us after pd falls, and any filter that is kept must bring one (note on the trim DAC). The logic's wait comes with the logic.
+     - trim_wake; the cal_function case with cal on the first clock after pd falls comes with the logic.
+   * - V10
+     - A control pin from a 1.62 V logic supply while vdd is 1.98 V half-opens the short PMOS that it drives: 3.5 uA to 5.5 uA in power-down at ff_hot against 1 uA.
+     - blocker
+     - Every PMOS that a pin drives is 0.5 um long (the pd inverter, the range decode, the DAC's code inverters and pin-driven steering switches, the decide and azero gates), which passes 0.1 nA to 0.3 nA with its gate 0.36 V under vdd. With the pins from 1.62 V the power-down currents are at most 0.17 uA and 0.07 uA (note on control pins below vdd).
+     - pd_current_logic_levels and pd_output_logic_levels at every corner, 85 C, vdd 1.98 V, code 127, range high; pd_current and pd_output with the pins at vdd.
+   * - V11
+     - The worst trim-search samples round between 127 and 128, whose step reaches 0.25 mV under mismatch, and trim_step checks the carries without mismatch only.
+     - major
+     - Open. Under mismatch the carries spread by about 0.2 mV, because the 4/4 um units in weak inversion mismatch by about 3.6% and a major carry swaps up to fifteen of them: -0.423 mV to 0.446 mV at ff_hot, 18 of 30 samples out. 7/7 um upper units cut the spread to 0.10 mV on the schematic but still left 19 of 30 samples out and did not fit the area. A segmented upper half is the next step (note on the trim DAC, carries under mismatch). The A-B-B-A rounding comes with the logic.
+     - trim_carry_mismatch and trim_carry_mismatch_positive (30 samples at ff_hot), on the pending list; cal_function_mismatch comes with the logic.
+   * - V13 (rows)
+     - Wiring from out, m, mn, m2 and mn2 would move the DAC's unit currents and hold them there.
+     - major
+     - The layout part is above. The extracted wiring from those nets to the unit gates dg and dl is at most 0.052 fF, and the offset 20 us after each settle step at codes 0 and 255 is within 0.0005 mV of its operating point.
+     - dac_gate_coupling; trim_hold.

@@ -59,7 +59,7 @@ The rounding search keeps a part within 0.15 mV only where a carry's step is at 
 | 127 to 128 | 0.091 | -0.333 | 0.437 | 0.206 |
 | 191 to 192 | 0.092 | -0.109 | 0.401 | 0.120 |
 
-21 of the 30 samples miss, 8 with a carry over 0.3 mV and 14 with one under 0.01 mV (one sample has both). The worst are sample 11 (0.437 mV at 127 to 128) and sample 5 (-0.333 mV at 127 to 128). The same bench at ss_hot, run by hand and not a row, gives -0.324 mV (sample 5) to 0.397 mV (sample 7), with 23 of 30 samples outside.
+21 of the 30 samples miss, 8 with a carry over 0.3 mV and 14 with one under 0.01 mV (one sample has both). The sign-off run of commit d461f8a, whose pin devices are longer and whose samples are therefore drawn afresh, gives -0.423 mV (sample 27) to 0.446 mV (sample 3) at ff_hot, with 18 of 30 samples out, and its trimmed_offset is at most 0.071 mV. The worst are sample 11 (0.437 mV at 127 to 128) and sample 5 (-0.333 mV at 127 to 128). The same bench at ss_hot, run by hand and not a row, gives -0.324 mV (sample 5) to 0.397 mV (sample 7), with 23 of 30 samples outside.
 
 The rounding search still meets trimmed_offset in these draws, because a wrong carry hurts only the parts whose untrimmed offset lands on it. From `signoff sim signoff/osalume.toml trimsearch --samples 30` on the extracted core, the largest offset left is 0.101 mV at tt (sample 11), 0.070 mV at ff_hot (sample 14) and 0.112 mV at ss_cold (sample 15), against 0.15 mV. The row now runs at ff_hot and ss_cold, where the mean step is largest and smallest (design review, fourth round, V6), in place of ss_hot and ff_cold.
 
@@ -96,3 +96,21 @@ The fourth attempt was such a reference. A pair of input devices (nfet_01v8_lvt,
 | ff_cold_highrc | 14.49 | 0.114 |
 
 The temperature spread is gone (0.093 mV at ss_cold against 0.096 mV at ff_hot), but the step now follows the poly resistor, whose sheet resistance moves by +14% and -15% at the high and low corners while the bias current comes fixed from outside. The spread over the corners is 1.60 to 1 against the 1.27 to 1 that the two budgets leave (a step of at most 0.1 mV, and at least 0.078 mV for a range of 10 mV). A longer or shorter resistor only scales the whole table. The replica was therefore not kept, and the DAC is as before. A voltage drop made from the bias current can't meet both budgets, because every poly resistor of the kit moves by about 14% over its corners. The step needs a voltage that is flat over process and temperature (a bandgap-derived current, or a bias current that is itself a voltage over the same poly resistor), or a ninth bit, and trim_lsb stays open.
+
+## Gate filters, a first cut that was not kept
+
+At the end codes the DAC's reference chain reaches one folding node, and the input noise at 10 kHz is 74.4 nV/rtHz at ss_hot on the extracted core (row noise_10k_end_codes, on the pending list), against 52.3 nV/rtHz at code 128. A first cut of filters on the unit gates was designed, drawn and extracted, and was not kept. Its design and figures are recorded here for the next attempt.
+
+Each diode net (dg, dl) reached its units' gates (ug, ul) through a pseudo-resistor, a 0.42/4 um PMOS with its gate on the unit side, into the units' own gate capacitance (0.9 pF and 0.65 pF), about 160 GOhm at ss_hot. The pseudo-resistor and its switches stood in an n-well tied to the diode net, because in the vdd well the simulator's junction conductance (1e-12 S) alone moved the held gate by millivolts. A wake timer (two ramps held at vdd in power-down and run down by sinks on nr into a 6/5 um NMOS capacitor) closed the bypass in power-down and opened it 11.6 us (ss_hot) to 14.2 us (ff_hot) after pd fell, in two steps: a 0.42/0.35 um lvt switch first, the only one that conducts at ss_cold where dg sits 0.54 V over vss, and a 0.84/0.15 um standard switch with a half-size dummy at least 2 us later. One lvt switch with a dummy had left 0.1 mV to 0.4 mV at the end codes, of a sign that changed with the corner. A boost of about 200 nA on each diode net for the first half of the bypass time brought dl down from vdd, which alone took about 20 us.
+
+| Row | Schematic | Extracted first drawing | Limit |
+|---|---|---|---|
+| noise_10k_end_codes | 54.2 nV/rtHz (ss_hot, code 255) | 55.7 nV/rtHz (ss_hot, code 255) | at most 60 |
+| noise_10k, code 128 | 50.8 nV/rtHz | 52.0 nV/rtHz | at most 60 (stretch) |
+| trim_wake | 0.044 mV | 0.388 mV (ss_hot, code 255, 500 pF) | at most 0.05 |
+| trim_hold | 0.015 mV | 0.632 mV (ff_hot, code 255) | at most 0.05 |
+| dac_gate_coupling | | 0.056 fF | at most 0.5 |
+
+These are `signoff sim signoff/osalume.toml BENCH` runs, with and without --schematic, of that circuit. The filtered gates are hold nodes, so any charge that reaches them stays. The extraction put 3.1 fF from the timer's ramp to ug, where their spine lines ran side by side, and 5.0 fF from fbg, the fb input device's gate, to ug in stage 1's channel. The ramp kept falling after the bypass opened, and fbg follows each input step. The drawing, with the timer and filters beside the comparator, also came to 62,018 um² against the 60,000 um² goal: six more spine lines and two more track levels in three channels. Placing the filters beside their units instead made the input and DAC groups 22 um longer (65,133 um²).
+
+A filter that is kept must therefore come with room. The held gates need a rail or a quiet net beside them on every track and spine line, the timer's nets must stay inside one group, and the drawing must come to at least 2,000 um² less than the first cut's. Without a filter the gates are diodes again, and the trim after wake-up and through the settle steps is back within 0.03 mV at every corner (trim_wake and trim_hold on the extracted core).
