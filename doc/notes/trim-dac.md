@@ -101,7 +101,7 @@ The temperature spread is gone (0.093 mV at ss_cold against 0.096 mV at ff_hot),
 
 At the end codes the DAC's reference chain reaches one folding node, and the input noise at 10 kHz is 74.4 nV/rtHz at ss_hot on the extracted core (row noise_10k_end_codes, on the pending list), against 52.3 nV/rtHz at code 128. A first cut of filters on the unit gates was designed, drawn and extracted, and was not kept. Its design and figures are recorded here for the next attempt.
 
-Each diode net (dg, dl) reached its units' gates (ug, ul) through a pseudo-resistor, a 0.42/4 um PMOS with its gate on the unit side, into the units' own gate capacitance (0.9 pF and 0.65 pF), about 160 GOhm at ss_hot. The pseudo-resistor and its switches stood in an n-well tied to the diode net, because in the vdd well the simulator's junction conductance (1e-12 S) alone moved the held gate by millivolts. A wake timer (two ramps held at vdd in power-down and run down by sinks on nr into a 6/5 um NMOS capacitor) closed the bypass in power-down and opened it 11.6 us (ss_hot) to 14.2 us (ff_hot) after pd fell, in two steps: a 0.42/0.35 um lvt switch first, the only one that conducts at ss_cold where dg sits 0.54 V over vss, and a 0.84/0.15 um standard switch with a half-size dummy at least 2 us later. One lvt switch with a dummy had left 0.1 mV to 0.4 mV at the end codes, of a sign that changed with the corner. A boost of about 200 nA on each diode net for the first half of the bypass time brought dl down from vdd, which alone took about 20 us.
+Each diode net (dg, dl) reached its units' gates (ug, ul) through a pseudo-resistor, a 0.42/4 um PMOS with its gate on the unit side, into the units' own gate capacitance (0.9 pF and 0.65 pF), about 160 GOhm at ss_hot. The pseudo-resistor and its switches stood in an n-well tied to the diode net, because in the vdd well the simulator's junction conductance (1e-12 S) alone moved the held gate by millivolts. A wake timer (two ramps held at vdd in power-down and run down by sinks on nr into a 6/5 um NMOS capacitor) closed the bypass in power-down and opened it 11.6 us (ss_hot) to 14.2 us (ff_hot) after pd fell, in two steps: a 0.42/0.35 um lvt switch first, the only one that conducts at ss_cold where dg sits 0.54 V over vss, and a 0.84/0.15 um standard switch with a half-size dummy at least 2 us later. One lvt switch with a dummy had left 0.1 mV to 0.4 mV at the end codes, of a sign that changed with the corner. Note that such charge-injection figures moved by 0.14 mV between ngspice's default mode and the hsa compatibility mode in which signoff runs it, so take them through `signoff sim`. A boost of about 200 nA on each diode net for the first half of the bypass time brought dl down from vdd, which alone took about 20 us.
 
 | Row | Schematic | Extracted first drawing | Limit |
 |---|---|---|---|
