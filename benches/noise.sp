@@ -19,14 +19,8 @@ cline out 0 500p
 
 * trim code, 128 unless a row sets code; decide and azero low
 .param code=128
-vt7 trim7 0 {vdd*(floor(code/128) - 2*floor(code/256))}
-vt6 trim6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
-vt5 trim5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vt3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vt2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vt1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vt0 trim0 0 {vdd*(code - 2*floor(code/2))}
+.param code_high = {vdd}
+.include $ROOT/benches/code.inc
 
 xdut vdd 0 inp out out ibias pd range trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 0 cmp osalume
 

@@ -16,14 +16,8 @@ vrange rangesrc 0 {range_1n*logic_supply}
 rrange rangesrc range 1k
 
 * trim code, one bit a pin
-vt7 trim7 0 {logic_supply*(floor(code/128)-2*floor(code/256))}
-vt6 trim6 0 {logic_supply*(floor(code/64)-2*floor(code/128))}
-vt5 trim5 0 {logic_supply*(floor(code/32)-2*floor(code/64))}
-vt4 trim4 0 {logic_supply*(floor(code/16)-2*floor(code/32))}
-vt3 trim3 0 {logic_supply*(floor(code/8)-2*floor(code/16))}
-vt2 trim2 0 {logic_supply*(floor(code/4)-2*floor(code/8))}
-vt1 trim1 0 {logic_supply*(floor(code/2)-2*floor(code/4))}
-vt0 trim0 0 {logic_supply*(code-2*floor(code/2))}
+.param code_high = {logic_supply}
+.include $ROOT/benches/code.inc
 
 * input at 0.9 V
 vin insrc 0 0.9

@@ -414,21 +414,12 @@ def flatten(subckts, name, nets, prefix=""):
 
 # Floorplan
 # The core is four groups stacked from the bottom, each a short row under a channel of
-# met3 tracks and a row over it: the comparator, the trim DAC, stage 1 with the
-# calibration switches, and the signal path (stages 2 and 3, FF1, FF2 and the output
-# stage). A spine of met2 lines right of the groups joins every net that leaves a group,
-# and the MIM arrays stand right of the spine over clear ground, each block over its
-# own short channel. A row is a list of islands (body net, entries); an entry is a device
-# name, (name, units) for one of its units, or a dummy.
-
-# Floorplan
-# The core is four groups stacked from the bottom, each a short row under a channel of
-# met3 tracks and a row over it: the comparator, the trim DAC, stage 1 with the
-# calibration switches, and the signal path (stages 2 and 3, FF1, FF2 and the output
-# stage). A spine of met2 lines right of the groups joins every net that leaves a group,
-# and the MIM arrays stand right of the spine over clear ground, each block over its
-# own short channel. A row is a list of islands (body net, entries); an entry is a device
-# name, (name, units) for one of its units, or a dummy.
+# met3 tracks and a row over it: the comparator; stage 1 with the calibration switches
+# and the DAC's upper units; the signal path (stages 2 and 3, FF1, FF2, the output stage
+# and Ra); and the DAC's reference and lower units. A spine of met2 lines right of the
+# groups joins every net that leaves a group, and the MIM arrays stand right of the spine
+# over clear ground (MIM_BLOCKS). A row is a list of islands (body net, entries); an entry
+# is a device name, (name, units) for one of its units, or a dummy.
 
 def split(name, units):
     return (name, units)
