@@ -8,8 +8,9 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import net_caps  # noqa: E402
 
-# the unit gates of the upper and lower bits, and the nets that swing with the output
-GATES = ["xt_dg", "xt_dl"]
+# the held unit gate of the upper bits behind its filter, its diode, and the lower bits' gate,
+# and the nets that swing with the output
+GATES = ["xt_ug", "xt_dg", "xt_dl"]
 SWINGING = ["out", "x3_m", "x3_mn", "x3_m2", "x3_mn2"]
 
 

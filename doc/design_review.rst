@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. A fourth review, of the drawn trim, added V1 to V13. V1 to V3 and V13's layout part are answered by the compact floorplan, which added C1 to C3, and V4 and V6 to V11 by the trim's next step, with V4's filters and V11's carries still open; V5 and V12 come with the trim logic. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7, T1 to T12, V1 to V13 and C1 to C3 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. A fourth review, of the drawn trim, added V1 to V13. V1 to V3 and V13's layout part are answered by the compact floorplan, which added C1 to C3, and V4 and V6 to V11 by the trim's next step, with V8's step budget and V11's carries still open; V5 and V12 come with the trim logic. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7, T1 to T12, V1 to V13 and C1 to C3 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +215,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - V4
      - A calibration may leave any code, but noise_10k is taken at code 128. At the end codes the DAC's reference chain reaches one folding node, and the input noise at 10 kHz is 74.4 nV/rtHz at ss_hot against 60 nV/rtHz.
      - major
-     - Open. A first cut of pseudo-resistor filters on the unit gates, with a timed bypass after power-down, met the row on the extracted core (55.7 nV/rtHz) but drew the core to 62,018 um² against the 60,000 um² goal and left the held gates open to 3 fF to 5 fF of wiring from the wake timer and fbg, so it was not kept (note on the trim DAC, gate filters).
-     - noise_10k_end_codes at codes 0 and 255, every corner, on the pending list with its figure; noise_10k at code 128 (52.3 nV/rtHz).
+     - Fixed in the third attempt. The upper units' gate ug is filtered from its diode net dg by a pseudo-resistor in a well on dg (a corner near 1 Hz), bypassed in power-down and for a timed release after pd falls; the lower half is not filtered, because it changed nothing on the schematic (54.2 nV/rtHz either way). The end codes now read 55.8 nV/rtHz at ss_hot. A first cut drew the core past the area goal, and a second left the offset after wake-up out, 0.128 mV at ss_cold with its wiring balanced. The third squares the lvt switch's release and sets each bypass switch's drop pitch against its dummy, and keeps the core at 59,635 um² (note on the trim DAC, gate filters). The planted fault gate_filter_bypass_phase drives the standard switch from the wrong phase and is caught by the row at 76.0 nV/rtHz.
+     - noise_10k_end_codes at codes 0 and 255, every corner; noise_10k at code 128 (52.2 nV/rtHz); the fault gate_filter_bypass_phase.
    * - V6
      - trimmed_offset ran at tt, ss_hot and ff_cold, but the measured mean step is largest at ff_hot and smallest at ss_cold.
      - minor
@@ -235,8 +235,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - V9
      - In power-down the DAC's gates go to vdd; behind a filter they would take milliseconds to return, and a calibration right after a wake would decide with the units off.
      - blocker
-     - Without filters the unit gates are diodes and return with the reference: 20 us after pd falls the offset at codes 0 and 255 is within 0.028 mV of its operating point at every corner in both ranges. The first cut of the filters had a bypass closed in power-down and for 11.6 us to 14.2 us after pd falls, and any filter that is kept must bring one (note on the trim DAC). The logic's wait comes with the logic.
-     - trim_wake; the cal_function case with cal on the first clock after pd falls comes with the logic.
+     - The filtered gate's bypass is closed in power-down, and after pd falls its lvt switch opens 10.1 us to 18.2 us and its standard switch 12.5 us to 19.8 us later (extracted, ff_hot_lowv to ss_cold), after the reference and dg have settled. 20 us after pd falls the offset at codes 0 and 255 is within 0.036 mV of its operating point at every corner in both ranges, and within 0.022 mV 20 us after each settle step. The logic is to wait 25 us after pd falls before its first decision (note on the trim DAC, the wait after power-down); that wait comes with the logic.
+     - trim_wake and trim_hold; the cal_function case with cal on the first clock after pd falls comes with the logic.
    * - V10
      - A control pin from a 1.62 V logic supply while vdd is 1.98 V half-opens the short PMOS that it drives: 3.5 uA to 5.5 uA in power-down at ff_hot against 1 uA.
      - blocker
@@ -245,7 +245,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
    * - V11
      - The worst trim-search samples round between 127 and 128, whose step reaches 0.25 mV under mismatch, and trim_step checks the carries without mismatch only.
      - major
-     - Open. Under mismatch the carries spread by about 0.2 mV, because the 4/4 um units in weak inversion mismatch by about 3.6% and a major carry swaps up to fifteen of them: -0.423 mV to 0.446 mV at ff_hot, 18 of 30 samples out. 7/7 um upper units cut the spread to 0.10 mV on the schematic but still left 19 of 30 samples out and did not fit the area. A segmented upper half is the next step (note on the trim DAC, carries under mismatch). The A-B-B-A rounding comes with the logic.
+     - Open. Under mismatch the carries spread by about 0.2 mV, because the 4/4 um units in weak inversion mismatch by about 3.6% and a major carry swaps up to fifteen of them: -0.292 mV to 0.425 mV at ff_hot, 16 of 30 samples out. Three attempts on the schematic at ff_hot: 7/7 um upper units left 19 of 30 samples out, 15 segments of one unit 5 out (every carry under 0.3 mV, some under 0.01 mV) with about 60 um more row, and 15 segments of four units 1 out (least carry -0.029 mV) with some 360 um more row. What the halves' sinks and diodes share, near 0.05 mV, keeps the rows out of reach within the area goal (note on the trim DAC, carries under mismatch). The A-B-B-A rounding comes with the logic.
      - trim_carry_mismatch and trim_carry_mismatch_positive (30 samples at ff_hot), on the pending list; cal_function_mismatch comes with the logic.
    * - V13 (rows)
      - Wiring from out, m, mn, m2 and mn2 would move the DAC's unit currents and hold them there.

@@ -351,6 +351,12 @@ TRACK_WIDTH = 0.3
 DROP_PITCH = {"met2": 0.6, "met4": 0.8}
 WIDE_PITCH = 2.4     # drops of a device on the comparator's floating inputs, which feel every edge
 FLOATING_NETS = {"xk.in1", "xk.in2", "xk.in3"}
+# the filter's two bypass switches drawn with ug next to their gate drop, as in their
+# dummies, and each with its own drop pitch, which sets its gate line's wiring onto ug
+# against that of its dummy's line (extracted: 2.10 fF against 2.24 fF for the standard
+# pair, 2.08 fF against 1.80 fF for the lvt pair); these pitches left the offset 20 us
+# after wake-up within 0.036 mV at every corner, where drops 0.6 um apart left 0.2 mV
+SWITCH_PITCH = {"xt.xbg": 1.0, "xt.xhg": 0.85}
 DROP_WIDTH = {"met2": 0.3, "met4": 0.4}
 PAD_HALF = 0.27      # half the side of a square via pad on met3, grown for its minimum area
 JOIN_PADS = 1.2      # via pads on one track nearer than this are joined
@@ -457,6 +463,16 @@ DAC_P = ["xt.xpr%d" % k for k in range(4, 8)] + ["xt.xq", "xt.xcpr", "xt.xcdg", 
 DAC_N = ["xt.xr"] + ["xt.xnr%d" % k for k in range(10)] + ["xt.xs0", "xt.xs1", "xt.xs2", "xt.xcnr"]
 
 
+# the DAC's wake timer and the upper gate's filter, under the upper units where the row
+# has room: the ramp's NMOS in the gaps between the upper code inverters, the inverters
+# after them, then the filter in a well on dg, so that no junction on the held gate ug has
+# a voltage across it, and right of the timer, so that the ramp's track ends short of ug's drops
+TIMER_GAPS = {"xt.xi7n": ["xt.xrk"], "xt.xi6n": ["xt.xrs"], "xt.xi5n": ["xt.xen"]}
+TIMER_N = ["xt.x%s" % name for name in ("an", "bn", "cn", "fn", "gn")]
+TIMER_P = ["xt.x%s" % name for name in ("rc", "ep", "ap", "bp", "cp", "fp", "gp")]
+FILTER = ["xt.x%sg" % name for name in ("z", "y", "b", "h", "f")]
+
+
 def steering(bits):
     """Each bit's inverter beside its two switches, over the row; the NMOS halves under them."""
     over = [name for bit in bits for name in ("xt.xi%dp" % bit, "xt.xw%da" % bit, "xt.xw%db" % bit)]
@@ -466,6 +482,7 @@ def steering(bits):
 
 LOWER_STEERING, LOWER_INVERTERS = steering(range(3, -1, -1))
 UPPER_STEERING, UPPER_INVERTERS = steering(range(7, 3, -1))
+UPPER_INVERTERS = [entry for name in UPPER_INVERTERS for entry in [name] + TIMER_GAPS.get(name, [])]
 
 # stage 1's NMOS inside a p-tap guard ring, which ends under the cascodes, so that
 # the input pair stands under the folding sources and the mirror at the spine
@@ -516,7 +533,8 @@ RA_P = ["x3.xpass", "x3.xoff", "x3.xra", "x3.xra2", "x3.xcl", "x3.xran", "x3.xra
 
 GROUPS = [
     ("comparator", [("vss", COMPARATOR_N)], [("vdd", COMPARATOR_P)], COMPARATOR_MIMS),
-    ("input", [("vss", UPPER_INVERTERS), ("ring", INPUT_N)], [("vdd", INPUT_P)], []),
+    ("input", [("vss", UPPER_INVERTERS + TIMER_N), ("vdd", TIMER_P), ("xt.dg", FILTER), ("ring", INPUT_N)],
+     [("vdd", INPUT_P)], []),
     # floating PMOS in their own wells, the lower one with the stack device that twins it
     ("signal", [("vss", SIGNAL_N)],
      [("vdd", SIGNAL_P), ("xo.s1", ["xo.xp2"]), ("gp", ["xo.xmpf"]), ("gp", ["xo.xmpf2"]),
@@ -537,7 +555,12 @@ MIM_BLOCKS = [
 
 # within a group, the folding nodes and the DAC's steered nets nearest the row over
 # the channel, so that their drops stay short
-TOP_NETS = {"fold1", "fold2", "xt.bus1", "xt.bus2"} | {"xt.n%d" % bit for bit in range(8)} | {"xt.h0", "xt.ht"}
+TOP_NETS = {"fold1", "fold2", "xt.bus1", "xt.bus2"} | {"xt.n%d" % bit for bit in range(8)} | {"xt.h0", "xt.ht"} | \
+    {"xt.dg"}
+
+# the held unit gate on the level nearest the units, above the quiet steered nets, so
+# that its drops from the units cross no track
+HELD_NETS = {"xt.ug"}
 
 # FF1's gate and drain, each alone on its level between free ones, because beside
 # each other and the mirror's nodes they cost 2 deg of phase margin
@@ -608,6 +631,7 @@ def place_row(cell, entries, devices, x, y, metal, body, drops, ties, anchors):
         if not tied or width > WIDE_SOURCE:
             terminals.append((source, "s"))
         pitch = WIDE_PITCH if {drain, gate, source} & FLOATING_NETS else DROP_PITCH[metal]
+        pitch = SWITCH_PITCH.get(name_of(entry), pitch)
         at = drawn["g"].center().x
         right = drawn["box"].right
         for net, bar in terminals:
@@ -682,19 +706,21 @@ def spans_of(drops):
     return spans
 
 
-def pack_tracks(spans, first=(), solo=(), top=(), logic=(), last=()):
+def pack_tracks(spans, first=(), solo=(), top=(), logic=(), last=(), held=()):
     """Track level of each net: the nets in first one a level, then the logic nets
-    apart, each solo net alone between free levels, the rest, the nets in top, and
-    last the nets in last one a level; each net of a group on the lowest level free by
-    its left end."""
+    apart, each solo net alone between free levels, the rest, the nets in top, the held
+    nets, and last the nets in last one a level; each net of a group on the lowest level
+    free by its left end."""
     levels = {net: k for k, net in enumerate(net for net in first if net in spans)}
     placed = set(levels) | set(last)
+    held = [net for net in spans if net in held and net not in placed]
+    placed |= set(held)
     logic = [net for net in spans if net in logic and net not in placed]
     solo = [[net] for net in solo if net in spans and net not in placed]
     upper = [net for net in spans if net in top and net not in placed]
     rest = [net for net in spans if net not in placed and net not in logic and net not in upper
             and [net] not in solo]
-    groups = [(logic, 1)] + [(net, 1) for net in solo] + [(rest, 1), (upper, 0)]
+    groups = [(logic, 1)] + [(net, 1) for net in solo] + [(rest, 1), (upper, 0), (held, 0)]
     for group, free in groups:
         if not group:
             continue
@@ -945,7 +971,7 @@ def plan_tracks(groups, places, lines, level_with):
             elif net in level_with.get(name, []):
                 spans[net] = (spans[net][0], right + 1000.0)
         levels[name] = pack_tracks(spans, first=mim_nets, solo=SOLO_NETS, top=TOP_NETS, logic=LOGIC_NETS,
-                                   last=level_with.get(name, []))
+                                   last=level_with.get(name, []), held=HELD_NETS)
     return {"levels": levels}
 
 

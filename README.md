@@ -49,7 +49,7 @@ Each figure is the worst over the five locked corners and three crossings (ss, 1
 | Calibration switch on-resistance | at most 3 kOhm | 1.87 kOhm | – | ss_cold |
 | Model against transistors, 1% settling | within 15% | – | 7.6%, against the extracted core | tt |
 
-The offset sigma of 30 samples moves with the draw. 100 samples (`make offset-record`) give 1.46 mV at tt, 1.49 mV at ss_hot and 1.41 mV at ff, 1.62 V, 85 C on the extracted compact core with the trim, and the device-by-device breakdown (`make offset-breakdown`) puts the sigma without sampling error at 1.60 mV at tt. Four figures stay open on signoff/pending, each recorded in doc/notes/trim-dac.md: the mean trim step, after four attempts; the noise at the end codes, whose gate filters were drawn once and did not fit the core's area; and the two rows of the major carries under mismatch, which the DAC's 4/4 um units in weak inversion cannot meet without a segmented upper half. The drawn core is a floorplan of four groups with the MIM arrays beside them, 312.0 um by 187.6 um (58,543 um² against a goal of 60,000 um², outline 1.66 to 1, `signoff run signoff/osalume_core.toml` on the layout of commit d461f8a), where the first drawing in two rows measured 1239.6 um by 89.9 um; doc/notes/compact-floorplan.md compares their wiring net by net. Its own configuration signs off DRC, LVS, extraction, the area goal, the outline and the bandwidth row at three corners.
+The offset sigma of 30 samples moves with the draw. 100 samples (`make offset-record`) give 1.46 mV at tt, 1.49 mV at ss_hot and 1.41 mV at ff, 1.62 V, 85 C on the extracted compact core with the trim, and the device-by-device breakdown (`make offset-breakdown`) puts the sigma without sampling error at 1.60 mV at tt. Four figures stay open on signoff/pending, each recorded in doc/notes/trim-dac.md: the mean trim step, after four attempts; the noise at the end codes, whose gate filters were drawn twice and not landed (the first past the core's area, the second leaving the trim after wake-up out at ss_cold); and the two rows of the major carries under mismatch, out of reach within the area goal after three attempts (larger upper units and two segmented upper halves, on the schematic). The drawn core is a floorplan of four groups with the MIM arrays beside them, 312.0 um by 187.6 um (58,543 um² against a goal of 60,000 um², outline 1.66 to 1, `signoff run signoff/osalume_core.toml` on the layout of commit d461f8a), where the first drawing in two rows measured 1239.6 um by 89.9 um; doc/notes/compact-floorplan.md compares their wiring net by net. Its own configuration signs off DRC, LVS, extraction, the area goal, the outline and the bandwidth row at three corners.
 
 ![Core layout](doc/osalume_core_layout.png)
 

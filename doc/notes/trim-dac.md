@@ -5,7 +5,7 @@ The offset trim is a current DAC, osalume_trim_dac, whose eight binary weights a
 | Part | Devices | Current |
 |---|---|---|
 | Reference | a 8/2 um mirror of the nb diode, into eight 4/4 um PMOS diodes, one of which is copied into ten 2/8 um NMOS diodes | 4 uA, then 0.5 uA, then 50 nA a sink |
-| Upper weights (bits 7 to 4) | 4/4 um PMOS units on the gate dg, fed by two sinks into two diode units | 50 nA a unit, 16 LSB |
+| Upper weights (bits 7 to 4) | 4/4 um PMOS units on the gate ug, filtered from the diode net dg of two sinks into two diode units | 50 nA a unit, 16 LSB |
 | Lower weights (bits 3 to 0) | 4/4 um PMOS units on the gate dl, fed by one sink into eight diode units; bit 0 and the termination are two units in series | 6.25 nA a unit, 2 LSB |
 | Steering switches | minimum PMOS pairs, driven by the code and its inverse | at most 0.4 uA |
 | Output cascodes | 1/2 um lvt PMOS on pc, one a bus | 0 to 0.8 uA |
@@ -22,7 +22,7 @@ These figures are from the extracted core with the bias as schematic, from `sign
 | Largest step across the major carries | 0.092 mV | ff_hot | at most 0.15 mV (trim_step) |
 | Mean step from code 0 to code 255 | 0.112 mV | ff_hot | at most 0.1 mV, the plan's budget (trim_lsb, open) |
 | Wiring on fold1 and fold2 | 65.9 fF, 63.9 fF | every corner | at most 50 fF above the core before the DAC, 55.1 fF and 53.0 fF |
-| Input noise at 10 kHz, code 128 / codes 88 to 168 / end codes | 52.3 / 55.0 / 74.4 nV/rtHz | ss_hot | at most 60 nV/rtHz, taken at code 128 (noise_10k) |
+| Input noise at 10 kHz, code 128 / codes 88 to 168 / end codes, before the gate filter | 52.3 / 55.0 / 74.4 nV/rtHz | ss_hot | at most 60 nV/rtHz, taken at code 128 (noise_10k) and at codes 0 and 255 (noise_10k_end_codes) |
 
 The noise at codes other than 128 comes from `build/endnoise`, a copy of the noise bench's deck at ss_hot with the code pins changed by hand, and is not a sign-off run. At code 128 the reference chain's noise reaches both folding nodes equally and cancels. Towards an end code more of the DAC's current, and so more of that correlated noise, goes to one node. Within 40 codes of mid-scale, which covers more than two sigma of the untrimmed offset, the noise stays under 55 nV/rtHz.
 
@@ -67,7 +67,18 @@ The cause is the units' threshold mismatch in weak inversion, where a threshold 
 
 Larger upper units were tried on the schematic (`signoff sim signoff/osalume.toml trim --schematic --corner ff_hot --samples 30`). With 7/7 um upper units and diodes, three times the area, the sigma of the 127 to 128 step fell from 0.177 mV to 0.104 mV, as the square root of the area predicts. The step without mismatch fell from 0.089 mV to 0.034 mV, because the upper and lower halves no longer share one unit geometry, which moves their current ratio in these models. 19 of 30 samples still missed (20 with 4/4 um units). The change was not kept. It misses the rows, and its 17 larger devices would lengthen the input group's row by about 50 um, past the area goal.
 
-The rows need a segmented DAC. If the upper four bits drive a thermometer of 15 equal units of 16 LSB, a major carry swaps one unit for the lower half instead of fifteen units for fifteen. The error is then about one unit's, and by the same estimate units of about four times today's area (σ near 0.9 nA) would keep the carries inside the rows. That needs a decoder and 15 steering pairs in place of 4, which belongs to the code inverters and steering switches, so it is left open.
+Two segmented DACs followed, each designed on the schematic and not drawn, with the lower half, the reference and the cascodes as built. In both the upper four bits drive a thermometer of 15 equal segments of 16 LSB, so that a major carry swaps one segment against the lower half instead of fifteen units against fifteen. A segment goes to the rank below or above its row by trim5 and trim4 (two gates make the column signals), and each rank goes to bus1 or bus2 by trim7 and trim6. The figures are from `signoff sim signoff/osalume.toml trim --schematic --corner ff_hot --samples 30`, in mV.
+
+| Carry | Binary, as built | 15 segments of one 4/4 um unit | 15 segments of four 4/4 um units |
+|---|---|---|---|
+| 63 to 64: least, largest, sigma | -0.157, 0.297, 0.115 | -0.034, 0.227, 0.061 | 0.025, 0.205, 0.052 |
+| 127 to 128 | -0.378, 0.383, 0.177 | -0.028, 0.234, 0.063 | 0.010, 0.207, 0.052 |
+| 191 to 192 | -0.159, 0.297, 0.116 | -0.074, 0.289, 0.073 | -0.029, 0.247, 0.054 |
+| Samples out of 30 | 20 | 5 | 1 |
+
+With one unit a segment (the DAC grows from 97 to 133 devices, about 60 um more row, which is past the area goal) the carries stay under 0.3 mV in every sample, so trim_carry_mismatch would be met on the schematic, but five samples still have a carry under 0.01 mV. Range, carries and mean step without mismatch are within 0.01 mV of the binary DAC at every corner (range 10.54 mV at ss_cold, mean step 0.110 mV at ff_hot), and pd_current_logic_levels is 0.148 uA. Four units a segment (51 more units, some 360 um to 415 um more row) leaves one sample out, at -0.029 mV. What remains is shared by every carry: the sinks xs0 and xs1 against xs2, and the diodes of the two halves, move the upper segments against the lower half by the same amount in a sample. Splitting that part from the units' own by regression over the samples gives 0.054 mV shared and 0.038 mV own with one unit a segment, and 0.048 mV and 0.023 mV with four. Two sinks into sixteen lower diodes cut the shared part only from 0.053 mV to 0.042 mV over 100 samples. With a mean step near 0.1 mV at ff_hot, every sample stays between 0.01 mV and 0.3 mV only if a carry's sigma is near 0.03 mV. The shared part would then have to fall to about 0.02 mV, which takes sinks and diodes of some six times their area on top of the four-unit segments.
+
+These are the three recorded attempts for trim_carry_mismatch and trim_carry_mismatch_positive (larger units, one-unit segments, four-unit segments). Within the area goal the carries stay out of reach, and both rows stay on the pending list with the binary DAC's drawn figures.
 
 ## The step budget
 
@@ -99,7 +110,7 @@ The temperature spread is gone (0.093 mV at ss_cold against 0.096 mV at ff_hot),
 
 ## Gate filters, a first cut that was not kept
 
-At the end codes the DAC's reference chain reaches one folding node, and the input noise at 10 kHz is 74.4 nV/rtHz at ss_hot on the extracted core (row noise_10k_end_codes, on the pending list), against 52.3 nV/rtHz at code 128. A first cut of filters on the unit gates was designed, drawn and extracted, and was not kept. Its design and figures are recorded here for the next attempt.
+At the end codes the DAC's reference chain reaches one folding node, and without a filter the input noise at 10 kHz was 74.4 nV/rtHz at ss_hot on the extracted core (row noise_10k_end_codes), against 52.3 nV/rtHz at code 128. A first cut of filters on the unit gates was designed, drawn and extracted, and was not kept. Its design and figures are recorded here.
 
 Each diode net (dg, dl) reached its units' gates (ug, ul) through a pseudo-resistor, a 0.42/4 um PMOS with its gate on the unit side, into the units' own gate capacitance (0.9 pF and 0.65 pF), about 160 GOhm at ss_hot. The pseudo-resistor and its switches stood in an n-well tied to the diode net, because in the vdd well the simulator's junction conductance (1e-12 S) alone moved the held gate by millivolts. A wake timer (two ramps held at vdd in power-down and run down by sinks on nr into a 6/5 um NMOS capacitor) closed the bypass in power-down and opened it 11.6 us (ss_hot) to 14.2 us (ff_hot) after pd fell, in two steps: a 0.42/0.35 um lvt switch first, the only one that conducts at ss_cold where dg sits 0.54 V over vss, and a 0.84/0.15 um standard switch with a half-size dummy at least 2 us later. One lvt switch with a dummy had left 0.1 mV to 0.4 mV at the end codes, of a sign that changed with the corner. Note that such charge-injection figures moved by 0.14 mV between ngspice's default mode and the hsa compatibility mode in which signoff runs it, so take them through `signoff sim`. A boost of about 200 nA on each diode net for the first half of the bypass time brought dl down from vdd, which alone took about 20 us.
 
@@ -114,3 +125,75 @@ Each diode net (dg, dl) reached its units' gates (ug, ul) through a pseudo-resis
 These are `signoff sim signoff/osalume.toml BENCH` runs, with and without --schematic, of that circuit. The filtered gates are hold nodes, so any charge that reaches them stays. The extraction put 3.1 fF from the timer's ramp to ug, where their spine lines ran side by side, and 5.0 fF from fbg, the fb input device's gate, to ug in stage 1's channel. The ramp kept falling after the bypass opened, and fbg follows each input step. The drawing, with the timer and filters beside the comparator, also came to 62,018 um² against the 60,000 um² goal: six more spine lines and two more track levels in three channels. Placing the filters beside their units instead made the input and DAC groups 22 um longer (65,133 um²).
 
 A filter that is kept must therefore come with room. The held gates need a rail or a quiet net beside them on every track and spine line, the timer's nets must stay inside one group, and the drawing must come to at least 2,000 um² less than the first cut's. Without a filter the gates are diodes again, and the trim after wake-up and through the settle steps is back within 0.03 mV at every corner (trim_wake and trim_hold on the extracted core).
+
+## Gate filters, a second attempt that was not kept
+
+The second attempt kept the first cut's scheme for the upper gate only (the lower gate stays a diode: with the upper filter alone the noise at ss_hot, code 255 was 54.2 nV/rtHz on the schematic, the same as with both) and drew it inside one group. The pseudo-resistor was a 0.42/1 um PMOS, dg to ug, in an n-well on dg with the switches. The bypass opened in two steps: a 0.84/0.35 um lvt switch with a 0.42/0.35 um dummy on a slow edge, then a 0.84/0.15 um standard switch with a 0.42/0.15 um dummy on a fast edge. One ramp timer (a 6/4 um NMOS capacitor held at vdd in power-down, run down by a 0.42/4 um sink on nr) drove both releases, the lvt one through a skewed inverter. The timer's devices stood in the gaps between the upper code inverters and in their own islands, under the upper units in the input group, with the filter's well beside them, and ug took the top track level. The core came to 59,635 um².
+
+| Row | Schematic | Extracted | Limit |
+|---|---|---|---|
+| noise_10k_end_codes | 54.2 nV/rtHz (ss_hot, code 255) | 55.8 nV/rtHz (ss_hot, code 255) | at most 60 |
+| trim_hold | 0.017 mV | 0.024 mV | at most 0.05 |
+| trim_wake | 0.043 mV (ss_cold, code 0, 1 nF) | 0.104 mV (tt, code 255, 500 pF) | at most 0.05 |
+
+These are `signoff sim signoff/osalume.toml BENCH --samples 0` runs with and without --schematic. Only trim_wake was missed, but that row is met by the DAC as built, so the filter was not landed. The standard switch's opening left ug 0.51 mV under dg at tt (an ngspice rerun of the signoff deck with the filter's nodes saved), and about 0.2 mV of trim moves with each millivolt on ug at the end codes. The wiring from the two gate lines of the standard switch onto ug did not cancel. bypass, which falls, had 1.16 fF to ug and bypassb, which rises, 0.87 fF. ug's drops from the filter's devices rose through the timer's tracks in the channel, and the dummy's gate drop stood between two of them.
+
+The drawing was changed to balance that wiring, each variant run with `signoff sim signoff/osalume.toml trimwake --samples 0 --at code=0,255 --at range_1n=0` on the extracted core. The table gives the shift of the offset at code 0 with the 500 pF line, positive where the trim grew (ug fell).
+
+| Variant | bypassb to ug (fF) | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_hot_lowv |
+|---|---|---|---|---|---|---|---|
+| As drawn | 0.87 | +0.098 | -0.077 | +0.091 | +0.074 | +0.045 | +0.013 |
+| Standard switch with ug next to its gate drop | 2.38 | -0.410 | | | | | |
+| The same, drops 2.4 um apart | 1.35 | -0.059 | | | | | |
+| The same, 3.2 um apart | 1.23 | -0.019 | -0.150 | -0.013 | -0.055 | -0.035 | -0.078 |
+| The same, 4.2 um apart (59,941 um²) | 1.15 | +0.009 | -0.128 | +0.012 | -0.026 | +0.002 | -0.052 |
+| The lvt switch opening last, drops as drawn | 0.85 | -0.018 | -0.043 | -0.004 | -0.080 | -0.138 | -0.114 |
+
+Balanced wiring brings every corner but ss_cold to within 0.052 mV. ss_cold fails for another reason. There dg sits 0.548 V over vss and the standard switch hardly conducts, so the lvt switch's release is the real opening. Its slow edge lifted dg by 1.2 mV through the 1.67 fF of wiring between early and dg, and the weak standard switch let ug follow part of it, so ug ended 0.45 mV over dg. The extracted timer also opened the bypass only 19.5 us after pd at ss_cold, so the buffer's own settling still added about 0.04 mV at 20 us. Opening the lvt switch last fixed ss_cold but not the fast corners. There the bypass edge lifted dg by 15 mV at ff_hot, and the lvt switch's larger channel charge left ug 0.67 mV over dg.
+
+With the filter's devices in the units' row over the channel, ug's drops are short and cross no timer track. The gate lines had a third of the wiring onto ug (0.48 fF and 0.31 fF), and the shift at tt was 0.004 mV to 0.008 mV. That row is the input group's longest, though, and the core came to 65,333 um². Moving the upper code inverters' PMOS under the channel brought it to 62,958 um², because the code nets then overlapped and took five more track levels. Moving the two upper diodes under the channel instead brought it to 61,975 um².
+
+The first two cuts are the first two attempts for noise_10k_end_codes and trim_wake together. The third, below, is the one built.
+
+## Gate filters as built
+
+The third attempt is the second with two changes, and it is the DAC as built. Only the upper gate is filtered. On the schematic the noise at ss_hot, code 255 was 54.2 nV/rtHz with the upper filter alone and with both, because the upper half carries sixteen times the lower half's current a unit.
+
+| Device | Size | Why |
+|---|---|---|
+| xfg, pseudo-resistor dg to ug | pfet 0.42/1 um, gate on ug | about 160 GOhm at ss_hot into the units' 0.9 pF, a corner near 1 Hz |
+| xbg, lvt switch, and its dummy xzg | pfet_01v8_lvt 0.84/0.35 um and 0.42/0.35 um | the only switch that conducts at ss_cold, where dg sits 0.55 V over vss |
+| xhg, standard switch, and its dummy xyg | pfet 0.84/0.15 um and 0.42/0.15 um | less channel charge than the lvt switch, so it opens last where it conducts |
+| Timer | a 0.42/4 um sink on nr into a 6/4 um NMOS capacitor, held at vdd in power-down | releases after dg has settled within 0.1 mV, about 16 us at ss_cold |
+| Release of the lvt switch | a skewed inverter (2/0.5 um over 0.42/4 um) and two minimum inverters | opens it 1.6 us to 4.2 us before the standard switch |
+
+All five filter devices stand in an n-well on dg, so that no junction on ug has a voltage across it.
+
+The first change squares the lvt switch's release. Its gate now comes through two minimum inverters after the skewed one (earlys), and the skewed inverter's slow edge stays inside the timer. On the switch that slow edge had lifted dg by 1.2 mV at ss_cold, and ug kept part of it. The second change is in the drawing. Each switch is drawn with ug next to its gate drop, as its dummy is, and with its own drop pitch (1.0 um for the lvt switch, 0.85 um for the standard one). The pitch sets how much wiring its gate line has onto ug against its dummy's line, which moves the other way. On the extraction that is 2.08 fF against 1.80 fF for the lvt pair and 2.10 fF against 2.24 fF for the standard pair. The pitches were chosen from these runs of `signoff sim signoff/osalume.toml trimwake --samples 0 --at code=0,255 --at range_1n=0` on the extracted core. Each value is the worst of the eight corners and both codes, with ss_cold apart because the lvt pair sets it.
+
+| lvt pitch, standard pitch (um) | Worst but ss_cold (mV) | ss_cold, ss_cold_lowrc (mV) |
+|---|---|---|
+| 0.6, 0.6 | 0.106 | 0.216 |
+| 1.6, 0.9 | 0.037 | 0.156 |
+| 1.2, 0.9 | 0.050 | 0.092 |
+| 1.0, 0.75 | 0.081 | 0.062 |
+| 1.0, 0.85 (as built) | 0.035 | 0.026 |
+
+The core stays 312.9 um by 190.6 um (59,635 um²), with DRC and LVS clean (`signoff run signoff/osalume_core.toml`). The filter's figures from `signoff run signoff/osalume.toml` on the extracted core with the bias as schematic, before the datasheet's run:
+
+| Row | Figure | Where | Limit |
+|---|---|---|---|
+| noise_10k_end_codes | 55.8 nV/rtHz | ss_hot, code 255 | at most 60 |
+| noise_10k (stretch, code 128) | 52.2 nV/rtHz | ss_hot | at most 60 |
+| trim_wake | 0.036 mV | tt, code 255, 1 nF | at most 0.05 |
+| trim_hold | 0.022 mV | ss_cold, code 0 | at most 0.05 |
+| dac_gate_coupling (ug, dg, dl) | 0.052 fF | tt | at most 0.5 |
+| pd_current_logic_levels | 0.173 uA | ff_cold, 85 C | at most 1 |
+
+On the schematic trim_wake is 0.036 mV as well (ff_hot, code 255).
+
+### The wait after power-down
+
+The timer releases the lvt switch 10.1 us (ff_hot_lowv) to 18.2 us (ss_cold) after pd falls, and the standard switch 12.5 us to 19.8 us, on the extracted core. These are an ngspice rerun of the trimwake deck at each corner with the gate lines saved, codes 0 and 255 in both ranges, and no mismatch. The timer's sink and capacitor were not sampled for mismatch. **The trim logic waits 25 us after pd falls before its first decision.** That is 5 us, a quarter, past the slowest release, so that ug has settled before any decision.
+
+The planted fault gate_filter_bypass_phase drives the standard switch from bypass, its dummy's line. The switch is then open while the timer runs and closed for good once it has run. noise_10k_end_codes catches it at 76.0 nV/rtHz (ss_cold, code 255).
