@@ -56,31 +56,31 @@ The corners are the specification's five (tt at 1.8 V and 27 C; ss at 1.62 V and
 Each row is a row of the specification or of the project, judged by `signoff run signoff/osalume.toml`. Min and max are over the eight corners (or over the 30 mismatch samples, where the row has samples), and typ is the tt figure (both ranges where the row has both). "Extracted core" means the drawn core from its capacitance-only extraction by Magic with the bias as schematic, which is what each run folder's cells.spice holds. "Model" means the Python model, whose parameters come from block simulations of that same netlist at the same corner.
 
 <!-- characteristics: written by scripts/datasheet_table.py -->
-Figures from `signoff run signoff/osalume.toml` on the circuit, layout, model and benches of commit d461f8a.
+Figures from `signoff run signoff/osalume.toml` on the circuit, layout, model and benches of commit b4a6ae2.
 
 | Row | Figure | Min | Typ | Max | Limit | Unit | From | Note |
 |---|---|---|---|---|---|---|---|---|
 | ugb_500p | Unity-gain bandwidth, 500 pF range and load | 1.10 | 1.36 | 1.66 | ≥ 1 | MHz | extracted core |  |
 | ugb_1n | Unity-gain bandwidth, 1 nF range and load | 1.08 | 1.33 | 1.62 | ≥ 0.6 | MHz | extracted core |  |
-| pm_500p | Phase margin, 500 pF range and load | 73.0 | 82.7 | 86.4 | ≥ 55 | deg | extracted core |  |
-| pm_1n | Phase margin, 1 nF range and load | 74.5 | 83.0 | 86.5 | ≥ 55 | deg | extracted core |  |
+| pm_500p | Phase margin, 500 pF range and load | 72.9 | 82.6 | 86.3 | ≥ 55 | deg | extracted core |  |
+| pm_1n | Phase margin, 1 nF range and load | 74.4 | 82.9 | 86.4 | ≥ 55 | deg | extracted core |  |
 | gain_500p | Open-loop DC gain, output at 0.9 V, 500 pF range | 116 | 120 | 121 | ≥ 85 | dB | extracted core |  |
 | gain_1n | Open-loop DC gain, output at 0.9 V, 1 nF range | 116 | 120 | 121 | ≥ 85 | dB | extracted core |  |
-| stable_500p | Output peak-to-peak over the last 1 us of each settled level, 500 pF range and load | 2.02e-06 | 1.64e-05 | 0.000426 | ≤ 0.5 | mV | extracted core |  |
-| stable_1n | Output peak-to-peak over the last 1 us after wake-up, 1 nF range and load | 4e-08 | 2.4e-07 | 6e-07 | ≤ 0.5 | mV | extracted core |  |
-| wake_1n | Wake-up from power-down to 1% of 0.9 V, output from 0 V, 1 nF range and load | 4.20 | 4.78 | 5.66 | ≤ 20 | us | extracted core |  |
-| settle_up | 1% settling of a 0.8 V to 1.3 V step, 500 pF range and load | 1.15 | 1.34 | 1.61 | ≤ 3 | us | extracted core |  |
+| stable_500p | Output peak-to-peak over the last 1 us of each settled level, 500 pF range and load | 2.22e-06 | 1.81e-05 | 0.000427 | ≤ 0.5 | mV | extracted core |  |
+| stable_1n | Output peak-to-peak over the last 1 us after wake-up, 1 nF range and load | 6e-07 | 1.42e-06 | 2.58e-06 | ≤ 0.5 | mV | extracted core |  |
+| wake_1n | Wake-up from power-down to 1% of 0.9 V, output from 0 V, 1 nF range and load | 4.21 | 4.79 | 5.66 | ≤ 20 | us | extracted core |  |
+| settle_up | 1% settling of a 0.8 V to 1.3 V step, 500 pF range and load | 1.15 | 1.33 | 1.60 | ≤ 3 | us | extracted core |  |
 | settle_down | 1% settling of a 1.3 V to 0.8 V step, 500 pF range and load | 1.12 | 1.29 | 1.54 | ≤ 3 | us | extracted core |  |
 | input_range | Lowest input that the buffer follows within 5 mV | 0.600 | 0.600 | 0.600 | ≤ 0.8 | V | extracted core |  |
-| pd_current | Supply current in power-down at 85 C, both ranges | 0.0040 | 0.0246 / 0.0246 | 0.164 | ≤ 1 | uA | extracted core |  |
+| pd_current | Supply current in power-down at 85 C, both ranges | 0.0041 | 0.0256 / 0.0256 | 0.171 | ≤ 1 | uA | extracted core |  |
 | pd_output | Output pin current in power-down at 85 C, both ranges, line held at 0 V and at 1.3 V | 0.0020 | 0.0120 / 0.0120 | 0.0700 | ≤ 1 | uA | extracted core |  |
 | active_current | Active supply current, 1 nF range, settled at 0.9 V | 226 | 226 | 226 | ≤ 1000 | uA | extracted core | tt |
-| function_tt | Whole buffer from power-down, largest settled error against the input, both ranges, typical | 0.231 | 0.232 / 0.231 | 0.232 | ≤ 5 | mV | extracted core |  |
-| function | Whole buffer from power-down, largest settled error against the input, both ranges | 0.182 | 0.232 / 0.231 | 0.341 | ≤ 5 | mV | extracted core |  |
-| model_settling | Model against transistors, 1% settling time, worse of both step directions | 5.38 | 7.57 | 7.57 | ≤ 15 | % | model against extracted core |  |
-| noise_10k | Input-referred noise at 10 kHz, from .noise | 41.7 | 46.0 | 52.3 | ≤ 60 | nV/rtHz | extracted core | stretch |
-| offset_sigma | Untrimmed input offset, sigma of 30 mismatch samples | 1.45 | 1.45 | 1.45 | ≤ 2 | mV | extracted core | tt, sigma of 30 samples, stretch |
-| noise_10k_end_codes | Input-referred noise at 10 kHz, from .noise, with the trim at code 0 and at code 255 | 60.2 | 65.5 / 66.7 | 74.4 | ≤ 60 | nV/rtHz | extracted core | project row |
+| function_tt | Whole buffer from power-down, largest settled error against the input, both ranges, typical | 0.234 | 0.235 / 0.234 | 0.235 | ≤ 5 | mV | extracted core |  |
+| function | Whole buffer from power-down, largest settled error against the input, both ranges | 0.186 | 0.235 / 0.234 | 0.344 | ≤ 5 | mV | extracted core |  |
+| model_settling | Model against transistors, 1% settling time, worse of both step directions | 5.18 | 7.33 | 7.33 | ≤ 15 | % | model against extracted core |  |
+| noise_10k | Input-referred noise at 10 kHz, from .noise | 41.7 | 46.0 | 52.2 | ≤ 60 | nV/rtHz | extracted core | stretch |
+| offset_sigma | Untrimmed input offset, sigma of 30 mismatch samples | 1.37 | 1.37 | 1.37 | ≤ 2 | mV | extracted core | tt, sigma of 30 samples, stretch |
+| noise_10k_end_codes | Input-referred noise at 10 kHz, from .noise, with the trim at code 0 and at code 255 | 45.1 | 49.1 / 49.6 | 55.8 | ≤ 60 | nV/rtHz | extracted core | project row |
 | out_headroom_p | Room under the PMOS class-AB stack (vdd less the source-gate voltages of MP and the floating PMOS) | 0.167 | 0.650 / 0.650 | 1.17 | ≥ 0.15 | V | extracted core | project row |
 | out_headroom_n | Room over the NMOS class-AB stack (vdd less the gate-source voltages of MN and the floating NMOS) | 0.277 | 0.550 / 0.550 | 0.842 | ≥ 0.15 | V | extracted core | project row |
 | out_gate_gap | gp above gn at the quiescent point | 0.338 | 0.715 / 0.708 | 1.12 | ≥ 0.15 | V | extracted core | project row |
@@ -88,77 +88,77 @@ Figures from `signoff run signoff/osalume.toml` on the circuit, layout, model an
 | out_quiescent_n | MN quiescent current, main device and range fingers, read from a replica of each source switch at its drain voltage | 42.1 | 58.4 / 122 | 155 | ≥ 30, ≤ 400 | uA | extracted core | project row |
 | ra_value | Ra's channel resistance from a replica at vra with 1 mV across it, inside the span where the macromodel keeps the inner loop damped | 45.0 | 51.0 | 68.6 | ≥ 30, ≤ 90 | kOhm | extracted core | project row |
 | loop_break | Gain against fb and against the source agree at 0.1 Hz, where the 1 TH and 1 F break is transparent | 2.21e-05 | 2.21e-05 | 2.21e-05 | ≤ 0.1 | dB | extracted core | tt range_1n=0, project row |
-| out_quiescent_p_mismatch | MP quiescent current in each of 30 mismatch samples | 41.9 | – | 165 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
-| out_quiescent_n_mismatch | MN quiescent current in each of 30 mismatch samples | 35.7 | – | 157 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
-| pm_500p_mismatch | Phase margin, 500 pF range, in each of 30 mismatch samples | 69.7 | – | 79.0 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| pm_1n_mismatch | Phase margin, 1 nF range, in each of 30 mismatch samples | 72.0 | – | 81.0 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| gain_margin_500p | Gain margin, 500 pF range and load: minus the loop gain where the phase first falls through -180 deg above the unity-gain frequency | 11.3 | 12.2 | 13.8 | ≥ 10 | dB | extracted core | project row |
-| gain_margin_1n | Gain margin, 1 nF range and load: minus the loop gain where the phase first falls through -180 deg above the unity-gain frequency | 14.5 | 15.4 | 16.8 | ≥ 10 | dB | extracted core | project row |
-| gain_margin_500p_mismatch | Gain margin, 500 pF range, in each of 30 mismatch samples | 10.8 | – | 12.6 | ≥ 10 | dB | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| gain_margin_1n_mismatch | Gain margin, 1 nF range, in each of 30 mismatch samples | 14.1 | – | 15.8 | ≥ 10 | dB | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| out_quiescent_p_mismatch | MP quiescent current in each of 30 mismatch samples | 43.7 | – | 151 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| out_quiescent_n_mismatch | MN quiescent current in each of 30 mismatch samples | 37.0 | – | 148 | ≥ 30, ≤ 400 | uA | extracted core | 30 samples at each of 8 corners and ranges, project row |
+| pm_500p_mismatch | Phase margin, 500 pF range, in each of 30 mismatch samples | 69.4 | – | 78.7 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| pm_1n_mismatch | Phase margin, 1 nF range, in each of 30 mismatch samples | 71.7 | – | 80.0 | ≥ 55 | deg | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| gain_margin_500p | Gain margin, 500 pF range and load: minus the loop gain where the phase first falls through -180 deg above the unity-gain frequency | 11.3 | 12.2 | 13.7 | ≥ 10 | dB | extracted core | project row |
+| gain_margin_1n | Gain margin, 1 nF range and load: minus the loop gain where the phase first falls through -180 deg above the unity-gain frequency | 14.4 | 15.4 | 16.9 | ≥ 10 | dB | extracted core | project row |
+| gain_margin_500p_mismatch | Gain margin, 500 pF range, in each of 30 mismatch samples | 10.7 | – | 12.7 | ≥ 10 | dB | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| gain_margin_1n_mismatch | Gain margin, 1 nF range, in each of 30 mismatch samples | 14.0 | – | 16.0 | ≥ 10 | dB | extracted core | 30 samples at each of 2 corners and ranges, project row |
 | range_change_active | Settled error against the input 10 us after each edge of the range pin, changed while active, 500 pF line | 0.172 | 0.220 | 0.324 | ≤ 5 | mV | extracted core | project row |
 | model_ugb_500p | Unity-gain bandwidth into 500 pF from the model, at the loop bench's 0.9 V | 1.11 | 1.37 | 1.68 | ≥ 1 | MHz | model | project row |
-| stable_500p_mismatch | Output ripple after each settle step, 500 pF, in each of 30 mismatch samples | 1.1e-06 | – | 0.000434 | ≤ 0.5 | mV | extracted core | 30 samples at each of 2 corners and ranges, project row |
-| settle_down_reversal | Largest rise of the output above its running minimum from the falling edge to 1% settling, 500 pF range and load | 0 | 0 | 0 | ≤ 1 | mV | extracted core | project row |
+| stable_500p_mismatch | Output ripple after each settle step, 500 pF, in each of 30 mismatch samples | 1e-06 | – | 0.000403 | ≤ 0.5 | mV | extracted core | 30 samples at each of 2 corners and ranges, project row |
+| settle_down_reversal | Largest rise of the output above its running minimum from the falling edge to 1% settling, 500 pF range and load | 0 | 0 | 0.0270 | ≤ 1 | mV | extracted core | project row |
 | wake_peak_current | Peak supply current from vdd after the power-down pin falls, averaged over 20 ns, output from 0 V, both ranges and loads | 0.442 | 0.636 / 1.29 | 1.72 | ≤ 2 | mA | extracted core | project row |
-| pd_current_logic_levels | Supply current in power-down at 85 C, vdd 1.98 V, with pd, range and the code pins (127) driven from 1.62 V | 0.0059 | 0.0285 | 0.166 | ≤ 1 | uA | extracted core | project row |
+| pd_current_logic_levels | Supply current in power-down at 85 C, vdd 1.98 V, with pd, range and the code pins (127) driven from 1.62 V | 0.0061 | 0.0296 | 0.173 | ≤ 1 | uA | extracted core | project row |
 | pd_output_logic_levels | Output pin current in power-down at 85 C, vdd 1.98 V, pins as pd_current_logic_levels, line held at 0 V and at 1.3 V | 0.0021 | 0.0121 | 0.0700 | ≤ 1 | uA | extracted core | project row |
 | trim_range | Offset moved by the trim from code 128 to either end code, the smaller of the two | 11.1 | 12.6 | 14.3 | ≥ 10 | mV | extracted core | project row |
 | trim_step | Largest offset step across the major carries (63 to 64, 127 to 128, 191 to 192) | 0.0546 | 0.0642 | 0.0922 | ≤ 0.15 | mV | extracted core | project row |
 | trim_step_positive | Smallest offset step across the major carries; positive, so that the trim is monotonic there | 0.0496 | 0.0612 | 0.0895 | ≥ 0.01 | mV | extracted core | project row |
-| trim_carry_mismatch | Largest offset step across the major carries in each of 30 mismatch samples | -0.0412 | – | 0.446 | ≤ 0.3 | mV | extracted core | 30 samples at each of 1 corners and ranges, project row |
-| trim_carry_mismatch_positive | Smallest offset step across the major carries in each of 30 mismatch samples; positive, so that the trim is monotonic there | -0.423 | – | 0.262 | ≥ 0.01 | mV | extracted core | 30 samples at each of 1 corners and ranges, project row |
+| trim_carry_mismatch | Largest offset step across the major carries in each of 30 mismatch samples | -0.0355 | – | 0.425 | ≤ 0.3 | mV | extracted core | 30 samples at each of 1 corners and ranges, project row |
+| trim_carry_mismatch_positive | Smallest offset step across the major carries in each of 30 mismatch samples; positive, so that the trim is monotonic there | -0.292 | – | 0.198 | ≥ 0.01 | mV | extracted core | 30 samples at each of 1 corners and ranges, project row |
 | trim_lsb | Mean offset step from code 0 to code 255, the plan's step budget | 0.0869 | 0.0991 | 0.112 | ≤ 0.1 | mV | extracted core | project row |
-| trim_wake | Offset 20 us after the power-down pin falls against its operating point, output from 0 V, codes 0 and 255, both ranges and loads | 0.000283 | 0.0013 / 0.000781 / 0.0017 / 0.0011 | 0.0281 | ≤ 0.05 | mV | extracted core | project row |
-| trim_hold | Offset 20 us after each step of 0.8 V to 1.3 V and back against its operating point at that input, codes 0 and 255, 500 pF range and load | 7.65e-05 | 0.000524 / 0.000373 | 0.000531 | ≤ 0.05 | mV | extracted core | project row |
+| trim_wake | Offset 20 us after the power-down pin falls against its operating point, output from 0 V, codes 0 and 255, both ranges and loads | 0.000461 | 0.0320 / 0.0302 / 0.0359 / 0.0363 | 0.0363 | ≤ 0.05 | mV | extracted core | project row |
+| trim_hold | Offset 20 us after each step of 0.8 V to 1.3 V and back against its operating point at that input, codes 0 and 255, 500 pF range and load | 0.0142 | 0.0185 / 0.0153 | 0.0224 | ≤ 0.05 | mV | extracted core | project row |
 | calsw_fb_ron | On-resistance from the fb pin to the input device's gate, inputs from 0.8 V to 1.3 V, the largest | 0.447 | 0.719 | 1.87 | ≤ 3 | kOhm | extracted core | project row |
 | calsw_inp_ron | On-resistance from inp to the input device's gate during a decision, inputs from 0.8 V to 1.3 V, the largest | 0.447 | 0.719 | 1.87 | ≤ 3 | kOhm | extracted core | project row |
-| fold1_load | Wiring on fold1, at most 50 fF above the 55.1 fF of the core before the trim DAC | 42.6 | 42.6 | 42.6 | ≤ 105 | fF | extracted core | tt, project row |
-| fold2_load | Wiring on fold2, at most 50 fF above the 53.0 fF of the core before the trim DAC | 41.5 | 41.5 | 41.5 | ≤ 103 | fF | extracted core | tt, project row |
-| cmp_load | Largest wiring from the comparator's nets to any node of the amplifier other than out, the rails and the control pins | 0.0028 | 0.0028 | 0.0028 | ≤ 5 | fF | extracted core | tt, project row |
-| trimmed_offset | Offset left after the rounding search, in each of 30 mismatch samples | 0.000454 | – | 0.0711 | ≤ 0.15 | mV | extracted core | 30 samples at each of 3 corners and ranges, project row |
+| fold1_load | Wiring on fold1, at most 50 fF above the 55.1 fF of the core before the trim DAC | 44.1 | 44.1 | 44.1 | ≤ 105 | fF | extracted core | tt, project row |
+| fold2_load | Wiring on fold2, at most 50 fF above the 53.0 fF of the core before the trim DAC | 45.1 | 45.1 | 45.1 | ≤ 103 | fF | extracted core | tt, project row |
+| cmp_load | Largest wiring from the comparator's nets to any node of the amplifier other than out, the rails and the control pins | 0.0564 | 0.0564 | 0.0564 | ≤ 5 | fF | extracted core | tt, project row |
+| trimmed_offset | Offset left after the rounding search, in each of 30 mismatch samples | 0.000582 | – | 0.0661 | ≤ 0.15 | mV | extracted core | 30 samples at each of 3 corners and ranges, project row |
 | cal_decisions | Decisions read from cmp that differ from the closed-loop sign at a trial code leaving half a step or more, input at 0.9 V: the search from the MSB, the codes that bracket zero and their neighbours, and the end codes; misses inside half a step are printed apart | 0 | 0 | 0 | ≤ 0 |  | extracted core | project row |
 | cal_decisions_high | Decisions read from cmp against the closed-loop sign at a trial code leaving half a step or more, input at 1.3 V | 0 | – | 0 | ≤ 0 |  | extracted core | project row |
-| dac_gate_coupling | Largest wiring from out, m, mn, m2 and mn2 to the DAC's unit gates dg and dl | 0.0516 | 0.0516 | 0.0516 | ≤ 0.5 | fF | extracted core | tt, project row |
+| dac_gate_coupling | Largest wiring from out, m, mn, m2 and mn2 to the DAC's unit gates ug and dl and to the diode dg | 0.0519 | 0.0519 | 0.0519 | ≤ 0.5 | fF | extracted core | tt, project row |
 
 Instantaneous peak of the supply current after the power-down pin falls, 1 nF range and load, line from 0 V (wake bench, extracted core); the row wake_peak_current averages it over 20 ns:
 
 | Corner | Peak (mA) |
 |---|---|
-| tt | 1.30 |
-| ss_cold | 0.878 |
-| ss_hot | 0.900 |
+| tt | 1.32 |
+| ss_cold | 0.889 |
+| ss_hot | 0.902 |
 | ff_cold | 1.76 |
-| ff_hot | 1.42 |
+| ff_hot | 1.43 |
 | ss_cold_lowrc | 1.08 |
-| ff_hot_lowv | 1.05 |
-| ff_cold_highrc | 1.44 |
+| ff_hot_lowv | 1.04 |
+| ff_cold_highrc | 1.45 |
 
 Range pin changed while active, 500 pF line, input at 0.9 V: the output's largest excursion from the input after each edge, and its mean error over the last microsecond before the next (range bench, extracted core):
 
 | Corner | 0 to 1: high, low (mV) | settled (mV) | 1 to 0: high, low (mV) | settled (mV) |
 |---|---|---|---|---|
-| tt | 15.8, -24.1 | -0.218 | 12.5, -8.07 | -0.220 |
-| ss_cold | 24.1, -45.5 | -0.171 | 20.4, -6.98 | -0.172 |
-| ss_hot | 15.2, -29.4 | -0.322 | 17.3, -9.18 | -0.324 |
-| ff_cold | 14.9, -20.1 | -0.174 | 10.3, -7.63 | -0.175 |
-| ff_hot | 8.03, -12.7 | -0.201 | 10.3, -6.90 | -0.203 |
-| ss_cold_lowrc | 25.3, -45.3 | -0.171 | 20.4, -9.33 | -0.172 |
-| ff_hot_lowv | 8.01, -13.2 | -0.176 | 10.5, -6.96 | -0.179 |
-| ff_cold_highrc | 14.4, -20.5 | -0.174 | 10.4, -6.56 | -0.175 |
+| tt | 15.8, -24.0 | -0.218 | 12.5, -8.08 | -0.220 |
+| ss_cold | 24.1, -45.5 | -0.171 | 20.4, -7.02 | -0.172 |
+| ss_hot | 15.1, -29.4 | -0.322 | 17.3, -9.21 | -0.324 |
+| ff_cold | 14.9, -20.1 | -0.174 | 10.3, -7.65 | -0.175 |
+| ff_hot | 8.05, -12.7 | -0.201 | 10.3, -6.92 | -0.203 |
+| ss_cold_lowrc | 25.3, -45.2 | -0.171 | 20.4, -9.37 | -0.172 |
+| ff_hot_lowv | 8.02, -13.2 | -0.176 | 10.5, -6.98 | -0.179 |
+| ff_cold_highrc | 14.3, -20.5 | -0.174 | 10.4, -6.58 | -0.175 |
 
 The model against the transistors, 500 pF range (model bench; loop figures at 0.9 V, the model's settling from its own large-signal step, the transistors' from the settle bench's step on the extracted core):
 
 | Corner | UGB (MHz) model, transistors | PM (deg) model, transistors | Up (us) model, transistors | Down (us) model, transistors | Error (%) |
 |---|---|---|---|---|---|
-| tt | 1.37, 1.36 | 83.1, 82.7 | 1.35, 1.34 | 1.39, 1.29 | 7.57 |
-| ss_cold | 1.29, 1.28 | 82.7, 82.1 | 1.60, 1.61 | 1.63, 1.54 | 5.82 |
-| ss_hot | 1.11, 1.10 | 84.5, 84.0 | 1.63, 1.59 | 1.59, 1.50 | 6.36 |
-| ff_cold | 1.68, 1.66 | 81.7, 81.3 | 1.17, 1.15 | 1.19, 1.12 | 6.73 |
-| ff_hot | 1.40, 1.37 | 77.5, 76.9 | 1.34, 1.31 | 1.39, 1.30 | 6.71 |
-| ss_cold_lowrc | 1.66, 1.64 | 75.8, 75.2 | 1.26, 1.26 | 1.29, 1.23 | 5.38 |
-| ff_hot_lowv | 1.39, 1.36 | 73.6, 73.0 | 1.43, 1.43 | 1.48, 1.39 | 6.58 |
-| ff_cold_highrc | 1.31, 1.30 | 86.9, 86.4 | 1.48, 1.47 | 1.51, 1.41 | 6.83 |
+| tt | 1.37, 1.36 | 83.0, 82.6 | 1.35, 1.33 | 1.39, 1.29 | 7.33 |
+| ss_cold | 1.29, 1.28 | 82.6, 82.0 | 1.60, 1.60 | 1.63, 1.54 | 5.53 |
+| ss_hot | 1.11, 1.10 | 84.3, 83.8 | 1.63, 1.58 | 1.59, 1.50 | 6.22 |
+| ff_cold | 1.68, 1.66 | 81.6, 81.2 | 1.17, 1.15 | 1.19, 1.12 | 6.28 |
+| ff_hot | 1.40, 1.37 | 77.3, 76.7 | 1.34, 1.30 | 1.39, 1.30 | 6.49 |
+| ss_cold_lowrc | 1.66, 1.64 | 75.6, 75.1 | 1.26, 1.25 | 1.29, 1.23 | 5.18 |
+| ff_hot_lowv | 1.39, 1.36 | 73.5, 72.9 | 1.43, 1.43 | 1.48, 1.39 | 6.69 |
+| ff_cold_highrc | 1.32, 1.30 | 86.8, 86.3 | 1.48, 1.46 | 1.51, 1.41 | 6.76 |
 <!-- characteristics: end -->
 
 ## Typical curves
@@ -191,7 +191,7 @@ Untrimmed input offset over 30 mismatch samples at tt:
 
 ## Power-down and wake-up
 
-With pd high, the bias switches off every mirror, the core clamps v1 to vdd, d to vss and gp and gn so that neither output device conducts, stage 2's driver is cut at its source, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and stage 2, driven hard from v1, holds the output devices' gates so that the line is not charged; stage 1 then slews v1 down through Cm, and the output climbs from wherever the line was left at the slew rate that Cm sets, without turning back. The wake bench starts the line at 0 V, the longest slew that you can meet: the output starts to climb 2.2 us to 3.3 us after pd falls and, in the 1 nF range, is within 1% of 0.9 V after 4.2 us to 5.7 us. The supply current, averaged over 20 ns, peaks at 0.44 mA to 1.72 mA over the corners and both ranges (row wake_peak_current, at most 2 mA), against 5.3 mA to 10.0 mA before the v1 clamp was moved to vdd (doc/notes/wake-current.md), and falls back to the active current once the output has settled. Before the climb, the output moves by under 1 mV.
+With pd high, the bias switches off every mirror, the core clamps v1 to vdd, d to vss and gp and gn so that neither output device conducts, stage 2's driver is cut at its source, and out floats. Supply and output pin currents then stay under the 1 uA limits up to 85 C, as the table shows. When pd falls, the clamps release and stage 2, driven hard from v1, holds the output devices' gates so that the line is not charged; stage 1 then slews v1 down through Cm, and the output climbs from wherever the line was left at the slew rate that Cm sets, without turning back. The wake bench starts the line at 0 V, the longest slew that you can meet: the output starts to climb 2.2 us to 3.3 us after pd falls and, in the 1 nF range, is within 1% of 0.9 V after 4.2 us to 5.7 us. The supply current, averaged over 20 ns, peaks at 0.44 mA to 1.72 mA over the corners and both ranges (row wake_peak_current, at most 2 mA), against 5.3 mA to 10.0 mA before the v1 clamp was moved to vdd (doc/notes/wake-current.md), and falls back to the active current once the output has settled. Before the climb, the output moves by under 1 mV. The trim DAC's upper units hold their gate behind a filter, which is bypassed in power-down; after pd falls a timer opens the bypass in two steps, 10.1 us to 18.2 us and 12.5 us to 19.8 us later (extracted, ff_hot_lowv to ss_cold). 20 us after pd falls the offset is within 0.036 mV of its settled value at codes 0 and 255 in both ranges (row trim_wake).
 
 ## Changing range while active
 
@@ -199,21 +199,21 @@ The range pin switches fingers at their sources and gates, and the range bench t
 
 ## Offset trim
 
-The trim moves the input offset with an 8-bit current DAC in stage 1. Each of its binary weights is always on and steered to one of stage 1's folding nodes or the other, each through a cascode, so that only the difference between the nodes moves with the code. Code 128 (trim7 high, the rest low) is the untrimmed state, and every other figure in this datasheet is taken there. A higher code lowers the offset. The calibration runs bit by bit from the MSB: with the code set and decide and azero low, the loop settles for about 3 us; decide then rises, which moves the fb device's gate from fb to inp and opens the loop; azero falls 0.25 us later; at the end of a window of up to 4 us (3 us in the figures below), cmp tells whether out rose, that is, whether the offset at that code is positive, and the bit is kept if it is. azero must fall while decide is high, or at most 150 ns before it rises, or the comparator's clamps return and its stored zero is lost. The logic that runs this search is not yet part of the block.
+The trim moves the input offset with an 8-bit current DAC in stage 1. Each of its binary weights is always on and steered to one of stage 1's folding nodes or the other, each through a cascode, so that only the difference between the nodes moves with the code. Code 128 (trim7 high, the rest low) is the untrimmed state, and every other figure in this datasheet is taken there. A higher code lowers the offset. The calibration runs bit by bit from the MSB: with the code set and decide and azero low, the loop settles for about 3 us; decide then rises, which moves the fb device's gate from fb to inp and opens the loop; azero falls 0.25 us later; at the end of a window of up to 4 us (3 us in the figures below), cmp tells whether out rose, that is, whether the offset at that code is positive, and the bit is kept if it is. azero must fall while decide is high, or at most 150 ns before it rises, or the comparator's clamps return and its stored zero is lost. The first decision after power-down must come at least 25 us after pd falls, once the filter on the DAC's unit gate has been released. The logic that runs this search is not yet part of the block.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
 | Range from code 128 to either end code | at least 10 mV | 11.08 mV | ss_cold |
 | Largest step across the major carries | at most 0.15 mV | 0.092 mV | ff_hot |
 | Mean step, code 0 to code 255 | at most 0.1 mV (plan) | 0.112 mV, open | ff_hot |
-| Offset left by the rounding search, 30 samples at tt, ff_hot and ss_cold | at most 0.15 mV | 0.071 mV | ff_hot |
-| Steps at the major carries, 30 mismatch samples (open) | 0.01 mV to 0.3 mV | -0.423 mV to 0.446 mV, 18 of 30 samples out | ff_hot |
-| Input noise at 10 kHz at codes 0 and 255 (open) | at most 60 nV/rtHz | 74.4 nV/rtHz | ss_hot, code 255 |
-| Offset 20 us after pd falls, and after each settle step, codes 0 and 255 | within 0.05 mV of the operating point | 0.028 mV, 0.0005 mV | ss_cold, ss_hot |
+| Offset left by the rounding search, 30 samples at tt, ff_hot and ss_cold | at most 0.15 mV | 0.066 mV | ff_hot |
+| Steps at the major carries, 30 mismatch samples (open) | 0.01 mV to 0.3 mV | -0.292 mV to 0.425 mV, 16 of 30 samples out | ff_hot |
+| Input noise at 10 kHz at codes 0 and 255 | at most 60 nV/rtHz | 55.8 nV/rtHz | ss_hot, code 255 |
+| Offset 20 us after pd falls, and after each settle step, codes 0 and 255 | within 0.05 mV of the operating point | 0.036 mV, 0.022 mV | tt, ss_cold |
 | Decisions against the closed-loop sign, half a step or more | none wrong | none wrong | every corner, and inp at 1.3 V at ss_cold |
 | Calibration switch on-resistance, inputs 0.8 V to 1.3 V | at most 3 kOhm | 1.87 kOhm | ss_cold |
 
-These figures come from the sign-off run named in the characteristics section, on the extracted core with the bias as schematic. In 76 of the 90 trimmed samples the offset left is under 0.05 mV. The mean step follows absolute temperature, because gm1 in weak inversion is the bias current over n kT/q while the DAC's current follows the bias current, so the plan's 0.1 mV budget is missed at the hot corners while the range holds 10 mV in the cold (doc/notes/trim-dac.md). The eight decisions of a calibration take 48.8 us with these timings, and the line moves by up to 370 mV during the first decisions of a part, because the open loop integrates the whole offset. The input noise at 10 kHz rises away from code 128, to 55 nV/rtHz at codes 88 and 168 (ss_hot, a hand run of the noise deck) and 74.4 nV/rtHz at the end codes (row noise_10k_end_codes, open), because more of the DAC's correlated reference noise then reaches one folding node. Filters on the unit gates would remove it, and a first cut met the row but did not fit the core's area (doc/notes/trim-dac.md). The major carries' steps are within their bounds without mismatch, but under mismatch they spread by about 0.2 mV, so a calibration whose rounding falls on a major carry can leave more than the trimmed-offset figure suggests; the rows that bound them are open (doc/notes/trim-dac.md, carries under mismatch). `make trim-sweep` records all 256 codes at tt, ff_cold and ss_hot with their DNL and INL in doc/trim-sweep.md.
+These figures come from the sign-off run named in the characteristics section, on the extracted core with the bias as schematic. In 72 of the 90 trimmed samples the offset left is under 0.05 mV. The mean step follows absolute temperature, because gm1 in weak inversion is the bias current over n kT/q while the DAC's current follows the bias current, so the plan's 0.1 mV budget is missed at the hot corners while the range holds 10 mV in the cold (doc/notes/trim-dac.md). The eight decisions of a calibration take 48.8 us with these timings, and the line moves by up to 370 mV during the first decisions of a part, because the open loop integrates the whole offset. Away from code 128 more of the DAC's correlated reference noise reaches one folding node. Without a filter the input noise at 10 kHz rose to 74.4 nV/rtHz at the end codes (ss_hot). A pseudo-resistor between the upper units' gate and its diode, in a well on the diode's net, holds them at 55.8 nV/rtHz (row noise_10k_end_codes). The codes between were not run with the filter (doc/notes/trim-dac.md, gate filters). The major carries' steps are within their bounds without mismatch, but under mismatch they spread by about 0.2 mV, so a calibration whose rounding falls on a major carry can leave more than the trimmed-offset figure suggests; the rows that bound them are open (doc/notes/trim-dac.md, carries under mismatch). `make trim-sweep` records all 256 codes at tt, ff_cold and ss_hot with their DNL and INL in doc/trim-sweep.md.
 
 ![Trim DAC DNL and INL](plots/trim_sweep.png)
 
@@ -233,7 +233,7 @@ The model also serves the load sweep from 100 pF to 2 nF in both ranges at the f
 
 ## Layout
 
-The drawn core measures 312.0 um by 187.6 um (58,543 um², outline 1.66 to 1, figures of `signoff run signoff/osalume_core.toml` on the layout of commit d461f8a). It is a floorplan of four groups stacked from the bottom, each with a row of NMOS under its own met3 channel and a row of PMOS over it: the comparator with its three capacitors; stage 1 in a p-tap guard ring under its folding sources, with the calibration switches and the DAC's upper units; the signal path (stages 2 and 3, FF1, FF2, the output devices with their class-AB stacks, Ra); and the DAC's reference, lower units and steering. A spine of met2 lines at the right joins the groups, and the MIM arrays for Cm and Ca stand beyond it over clear substrate, Ca's channel level with the signal path's tracks. The bias stays a schematic. `signoff run signoff/osalume_core.toml` checks DRC in KLayout and Magic, LVS by Magic and Netgen, the area against its 60,000 um² goal, the outline and the bandwidth row on the extraction at three corners.
+The drawn core measures 312.9 um by 190.6 um (59,635 um², outline 1.64 to 1, figures of `signoff run signoff/osalume_core.toml` on the layout of commit b4a6ae2). It is a floorplan of four groups stacked from the bottom, each with a row of NMOS under its own met3 channel and a row of PMOS over it: the comparator with its three capacitors; stage 1 in a p-tap guard ring under its folding sources, with the calibration switches, the DAC's upper units, and under them the DAC's wake timer and the upper units' gate filter; the signal path (stages 2 and 3, FF1, FF2, the output devices with their class-AB stacks, Ra); and the DAC's reference, lower units and steering. A spine of met2 lines at the right joins the groups, and the MIM arrays for Cm and Ca stand beyond it over clear substrate, Ca's channel level with the signal path's tracks. The bias stays a schematic. `signoff run signoff/osalume_core.toml` checks DRC in KLayout and Magic, LVS by Magic and Netgen, the area against its 60,000 um² goal, the outline and the bandwidth row on the extraction at three corners.
 
 ![Core layout](osalume_core_layout.png)
 
@@ -245,6 +245,6 @@ The drawn core measures 312.0 um by 187.6 um (58,543 um², outline 1.66 to 1, fi
 - Noise is from .noise at 10 kHz and as a spectrum. No transient noise was run.
 - Loads other than 500 pF and 1 nF are covered only by the model's load sweep and its transistor spot checks, at the five locked corners and not at the three crossings.
 - Changing range while the input steps, and a range pin that is not at a rail, were not simulated.
-- The DAC's unit gates are not filtered, so the noise at the end codes is over the limit (see Offset trim).
+- The filter's wake timer was not sampled for mismatch. The 25 us wait before a first decision leaves a quarter over its slowest corner.
 - The trim logic is not built, so no calibration has been run with it. The calibration bench drives decide and azero itself, without mismatch.
 - The output's excursion while the range pin changes is printed by the range bench but bounded by no row; only its settled error 10 us later is.

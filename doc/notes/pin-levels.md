@@ -35,3 +35,5 @@ Sizes are W / L in um. No device was added, and the NMOS on the pins are unchang
 The rows pd_current_logic_levels and pd_output_logic_levels run the pd bench at every corner at 85 C and vdd 1.98 V, with pd, range and the code pins (127, range high) from 1.62 V. On the extracted core of this change, bias as schematic, the supply current is 0.166 uA at most (the ff corners) and the output current 0.070 uA, against 1 uA. With every pin at vdd, pd_current is 0.164 uA and pd_output 0.070 uA at most (ff, 85 C).
 
 The same hand run of the active buffer (ff_hot, vdd 1.98 V, code 127, extracted core) gives an offset of -0.1154 mV and 144.6 uA in the 500 pF range, and -0.1132 mV and 247.4 uA in the 1 nF range, with the pins at vdd and at 1.62 V alike (within 10 nV and 10 nA).
+
+The planted fault pd_inverter_short_pmos puts the pd inverter's PMOS back at 0.15 um. In the sign-off run of commit b4a6ae2 pd_current_logic_levels catches it at 3.49 uA (ff_cold, 85 C), against 0.173 uA without it.

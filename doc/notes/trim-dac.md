@@ -179,7 +179,7 @@ The first change squares the lvt switch's release. Its gate now comes through tw
 | 1.0, 0.75 | 0.081 | 0.062 |
 | 1.0, 0.85 (as built) | 0.035 | 0.026 |
 
-The core stays 312.9 um by 190.6 um (59,635 um²), with DRC and LVS clean (`signoff run signoff/osalume_core.toml`). The filter's figures from `signoff run signoff/osalume.toml` on the extracted core with the bias as schematic, before the datasheet's run:
+The core stays 312.9 um by 190.6 um (59,635 um²), with DRC and LVS clean (`signoff run signoff/osalume_core.toml`). The filter's figures from `signoff run signoff/osalume.toml` at commit b4a6ae2, on the extracted core with the bias as schematic:
 
 | Row | Figure | Where | Limit |
 |---|---|---|---|
@@ -190,7 +190,7 @@ The core stays 312.9 um by 190.6 um (59,635 um²), with DRC and LVS clean (`sign
 | dac_gate_coupling (ug, dg, dl) | 0.052 fF | tt | at most 0.5 |
 | pd_current_logic_levels | 0.173 uA | ff_cold, 85 C | at most 1 |
 
-On the schematic trim_wake is 0.036 mV as well (ff_hot, code 255).
+On the schematic trim_wake is 0.036 mV as well (ff_hot, code 255). The filter costs trim_hold some margin (0.0005 mV with the units on dg). An ngspice rerun of the settle deck at ss_cold, code 0, with ug and dg saved shows why: while the output rises to 1.3 V, ug and dg part by up to 1.2 mV, and the step leaves ug 0.11 mV off, which the pseudo-resistor does not return within the bench. The falling step leaves 0.004 mV.
 
 ### The wait after power-down
 
