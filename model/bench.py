@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,21 +22,26 @@ REST = 0.9
 LINE = 500e-12
 
 
-def build_models(directory, header, netlist, range_1n, line):
+def build_models(directory, header, netlist, range_1n, line, pool=None):
     """The buffer linearised at the loop bench's rest level, and at the final level
-    of each step direction."""
+    of each step direction. Each level, and then each drive, is its own ngspice run
+    in its own folder, so they run side by side in pool (one of three, if not given)."""
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=3) as own:
+            return build_models(directory, header, netlist, range_1n, line, own)
     print("model: node admittances at three levels", file=sys.stderr)
-    measured = {}
-    for label, level in (("rest", REST), ("high", HIGH), ("low", LOW)):
-        measured[label] = blocks.measure_admittance(os.path.join(directory, label), header, netlist,
-                                                    range_1n, level)
+    levels = (("rest", REST), ("high", HIGH), ("low", LOW))
+    pending = {label: pool.submit(blocks.measure_admittance, os.path.join(directory, label), header,
+                                  netlist, range_1n, level) for label, level in levels}
+    measured = {label: job.result() for label, job in pending.items()}
 
     print("model: drive at full input", file=sys.stderr)
-    stage1_up, line_up = blocks.measure_drive(os.path.join(directory, "drive_up"), header, netlist,
-                                              range_1n, LOW, HIGH, measured["low"]["rest"]["v1"])
-    stage1_down, line_down = blocks.measure_drive(os.path.join(directory, "drive_down"), header,
-                                                  netlist, range_1n, HIGH, LOW,
-                                                  measured["high"]["rest"]["v1"])
+    up = pool.submit(blocks.measure_drive, os.path.join(directory, "drive_up"), header, netlist,
+                     range_1n, LOW, HIGH, measured["low"]["rest"]["v1"])
+    down = pool.submit(blocks.measure_drive, os.path.join(directory, "drive_down"), header,
+                       netlist, range_1n, HIGH, LOW, measured["high"]["rest"]["v1"])
+    stage1_up, line_up = up.result()
+    stage1_down, line_down = down.result()
 
     # Check the drive's signs before taking magnitudes
     if not (stage1_up < 0 < stage1_down and line_down < 0 < line_up):
@@ -79,7 +85,11 @@ def main(argv=None):
             raise blocks.BlockError("the settle step runs in the 500 pF range only")
 
         # Build the model from the block simulations
-        models = build_models(directory, header, netlist, range_1n, LINE)
+        # the transistors' settle step does not depend on the model, so it runs beside it
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            settle = pool.submit(blocks.run_settle, directory, header, netlist)
+            models = build_models(directory, header, netlist, range_1n, LINE, pool)
+            path = settle.result()
         gain_db, ugb, margin = models["rest"].margins()
         poles = models["rest"].poles()
         zeros = models["rest"].zeros()
@@ -94,7 +104,6 @@ def main(argv=None):
 
         # Step the transistors
         print("model: transistor settle step", file=sys.stderr)
-        path = blocks.run_settle(directory, header, netlist)
         transistors = measure.measure_settle(path, args.edges[0], args.edges[1], args.end)
     except (blocks.BlockError, osalume_model.ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
