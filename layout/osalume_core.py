@@ -554,9 +554,9 @@ MIM_BLOCKS = [
 ]
 
 # within a group, the folding nodes and the DAC's steered nets nearest the row over
-# the channel, so that their drops stay short
-TOP_NETS = {"fold1", "fold2", "xt.bus1", "xt.bus2"} | {"xt.n%d" % bit for bit in range(8)} | {"xt.h0", "xt.ht"} | \
-    {"xt.dg"}
+# the channel, so that their drops stay short, and the upper diode net dg with them,
+# beside the held gate's level, so that the gate lines below cross no drop of dg
+TOP_NETS = {"fold1", "fold2", "xt.bus1", "xt.bus2", "xt.h0", "xt.ht", "xt.dg"} | {"xt.n%d" % bit for bit in range(8)}
 
 # the held unit gate on the level nearest the units, above the quiet steered nets, so
 # that its drops from the units cross no track

@@ -84,8 +84,9 @@ def main(argv=None):
         if range_1n:
             raise blocks.BlockError("the settle step runs in the 500 pF range only")
 
-        # Build the model from the block simulations
-        # the transistors' settle step does not depend on the model, so it runs beside it
+        # Build the model from the block simulations, with the transistors' settle step,
+        # which does not depend on the model, beside them
+        print("model: transistor settle step, beside the block simulations", file=sys.stderr)
         with ThreadPoolExecutor(max_workers=4) as pool:
             settle = pool.submit(blocks.run_settle, directory, header, netlist)
             models = build_models(directory, header, netlist, range_1n, LINE, pool)
@@ -102,8 +103,7 @@ def main(argv=None):
         model_up = osalume_model.settling_time(times, up)
         model_down = osalume_model.settling_time(times, down)
 
-        # Step the transistors
-        print("model: transistor settle step", file=sys.stderr)
+        # Read the transistors' step
         transistors = measure.measure_settle(path, args.edges[0], args.edges[1], args.end)
     except (blocks.BlockError, osalume_model.ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
