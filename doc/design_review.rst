@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. A fourth review, of the drawn trim, added V1 to V13. V1 to V3 and V13's layout part are answered by the compact floorplan, which added C1 to C3, and V4 and V6 to V11 by the trim's next step, with V8's step budget and V11's carries still open; V5 and V12 come with the trim logic. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7, T1 to T12, V1 to V13 and C1 to C3 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. A second reading of the plan later added two cases (S1 and S2). A second review of the landed schematic, before the core was drawn, added E1 to E5, the drawing added E6, and the buffer model added E7. A third review, of the plan's offset trim, added T1 to T5, and building the trim on transistors and drawing it added T6 to T12. A fourth review, of the drawn trim, added V1 to V13. V1 to V3 and V13's layout part are answered by the compact floorplan, which added C1 to C3, and V4 and V6 to V11 by the trim's next step, with V8's step budget and V11's carries still open; V5 and V12 come with the trim logic. A reading of the datasheet against the calibration bench added D1. Each case below is covered by a row or run of the sign-off configuration, signoff/osalume.toml, unless it says otherwise. Figures for R1 to S2 are from the schematic at the eight corners of that configuration, as first landed. Figures for E1 to E7, T1 to T12, V1 to V13 and C1 to C3 are from the extracted core with the bias as schematic, in the run of ``signoff run signoff/osalume.toml`` at the commit that adds them, unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - major
      - The layout part is above. The extracted wiring from those nets to the unit gates dg and dl is at most 0.052 fF, and the offset 20 us after each settle step at codes 0 and 255 is within 0.0005 mV of its operating point.
      - dac_gate_coupling; trim_hold.
+   * - D1
+     - The datasheet raised azero only with decide: too short an auto-zero, wrong decisions at ss, 1.62 V.
+     - major
+     - The datasheet keeps azero high from the code's setting through the settle.
+     - cal_decisions, cal_decisions_high; the short order is not benched.

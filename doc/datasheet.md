@@ -199,7 +199,7 @@ The range pin switches fingers at their sources and gates, and the range bench t
 
 ## Offset trim
 
-The trim moves the input offset with an 8-bit current DAC in stage 1. Each of its binary weights is always on and steered to one of stage 1's folding nodes or the other, each through a cascode, so that only the difference between the nodes moves with the code. Code 128 (trim7 high, the rest low) is the untrimmed state, and every other figure in this datasheet is taken there. A higher code lowers the offset. The calibration runs bit by bit from the MSB: with the code set and decide and azero low, the loop settles for about 3 us; decide then rises, which moves the fb device's gate from fb to inp and opens the loop; azero falls 0.25 us later; at the end of a window of up to 4 us (3 us in the figures below), cmp tells whether out rose, that is, whether the offset at that code is positive, and the bit is kept if it is. azero must fall while decide is high, or at most 150 ns before it rises, or the comparator's clamps return and its stored zero is lost. The first decision after power-down must come at least 25 us after pd falls, once the filter on the DAC's unit gate has been released. The logic that runs this search is not yet part of the block.
+The trim moves the input offset with an 8-bit current DAC in stage 1. Each of its binary weights is always on and steered to one of stage 1's folding nodes or the other, each through a cascode, so that only the difference between the nodes moves with the code. Code 128 (trim7 high, the rest low) is the untrimmed state, and every other figure in this datasheet is taken there. A higher code lowers the offset. The calibration runs bit by bit from the MSB: with the code set, decide low and azero high, the loop settles for about 3 us; decide then rises, which moves the fb device's gate from fb to inp and opens the loop; azero falls 0.25 us later; at the end of a window of up to 4 us (3 us in the figures below), cmp tells whether out rose, that is, whether the offset at that code is positive, and the bit is kept if it is. azero must rise with the code and stay high through the settle. An auto-zero that starts only when decide rises is too short, and at the slow corners at 1.62 V it gives wrong decisions. azero must fall while decide is high, or at most 150 ns before it rises, or the comparator's clamps return and its stored zero is lost. The first decision after power-down must come at least 25 us after pd falls, once the filter on the DAC's unit gate has been released. The logic that runs this search is not yet part of the block.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
