@@ -26,7 +26,7 @@ With en high and azero and decide low, the internal idle signal is high. Three c
 
 Each trial starts with azero high while the loop settles. decide then rises and opens the loop, and azero falls 0.25 us later, so that the zero also takes in the step that the calibration switches' charge gives the output as the loop opens. From the fall of azero the zero switches are open, and cmp is valid at the end of the window. A high cmp means that out rose, so the closed-loop offset at the trial code is positive and the bit is kept, as in the search of the calibration testbench.
 
-The trim logic must respect one timing rule. azero must fall while decide is high, or at most 150 ns before decide rises. If decide has not risen by then, the clamps return 205 ns (ff_cold) to 505 ns (ss_hot) after azero falls and the stored zero is lost, because a slow pull-up (hold_b) is all that keeps them off.
+The trim logic must respect two timing rules. First, azero must rise with the trial code and stay high through the settle: while idle the inputs sit clamped at vss, and at the slow corners at 1.62 V an auto-zero of only the 0.25 us after decide rises leaves the first inverter's input short of its trip point, so the stored zero is off and decisions go wrong. No project bench drives that short order. Second, azero must fall while decide is high, or at most 150 ns before decide rises. If decide has not risen by then, the clamps return 205 ns (ff_cold) to 505 ns (ss_hot) after azero falls and the stored zero is lost, because a slow pull-up (hold_b) is all that keeps them off.
 
 ## Sizing
 
@@ -117,4 +117,4 @@ ss_cold_lowrc and ff_cold_highrc read the same as ss_cold and ff_cold. The opera
 
 ## Open items
 
-The calibration testbench was run without mismatch. The trim logic must meet the hold rule in the Calibration section, and must let azero fall after decide rises, as the testbench does.
+The calibration testbench was run without mismatch. The trim logic must meet both timing rules in the Calibration section, and must let azero fall after decide rises, as the testbench does.
